@@ -1,0 +1,29 @@
+twincross-lna noise figure
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.include ../circuits/lna.spice
+.include fixture.spice
+
+vvdd vdd 0 {vdd}
+vsource source 0 dc 0 ac 1
+rsource source src 50 temp=-10.15
+xbalun src inp inn balun
+xdut inp inn outp outn iref en vdd 0 lna
+xmixerp outp 0 mixer_gate
+xmixern outn 0 mixer_gate
+xreference iref vdd reference
+venable enable 0 {vdd}
+renable enable en 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(outp, outn) vsource dec 100 300meg 5g
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+
+.end

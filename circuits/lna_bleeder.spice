@@ -1,0 +1,23 @@
+* pmos current bleeders, gates coupled to the opposite input
+
+.subckt lna_bleeder xp xn blp bln vbp vdd
+
+* 0.5 mA each at gm/id near 3.7. long and narrow for less noise per mA
+* and less capacitance on xp; source degeneration would cost the headroom
+* that the bias sink under vbp needs
+xm5 xp g5 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xm6 xn g6 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+
+* 1 pF gate coupling against about 0.15 pF of gate
+xcb1 g5 blp cap_cmim w=25.8u l=25.8u
+xcb2 g6 bln cap_cmim w=25.8u l=25.8u
+
+* 20 kohm gate feeds; the bodies sit over the bleeder well, so bn is vdd
+xrg1 g5 vbp vdd rppd w=0.5u l=38u
+xrg2 g6 vbp vdd rppd w=0.5u l=38u
+
+* wire load estimates
+cwire1 g5 vdd 15f
+cwire2 g6 vdd 15f
+
+.ends lna_bleeder

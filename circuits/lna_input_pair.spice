@@ -1,0 +1,23 @@
+* capacitively cross-coupled common-gate pair
+
+.subckt lna_input_pair inp inn xp xn vbn vss
+
+* gm near 15 mS at 1.45 mA, gm/id about 10 at minimum length
+xm1 xp gp inp vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
+xm2 xn gn inn vss sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
+
+* 1.5 pF cross-coupling, a of 0.9 against cgs1 and wiring
+xcc1 gp inn cap_cmim w=31.6u l=31.6u
+xcc2 gn inp cap_cmim w=31.6u l=31.6u
+
+* 20 kohm gate feeds, high-pass corner near 5 MHz
+xrg1 gp vbn vss rppd w=0.5u l=38u
+xrg2 gn vbn vss rppd w=0.5u l=38u
+
+* wire load estimates
+cwire1 inp vss 40f
+cwire2 inn vss 40f
+cwire3 gp vss 15f
+cwire4 gn vss 15f
+
+.ends lna_input_pair

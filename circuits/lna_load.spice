@@ -1,0 +1,13 @@
+* rsil load resistors
+
+.subckt lna_load outp outn vdd vss
+
+* 430 ohm, 0.40 V at 0.95 mA
+xrl1 vdd outp vss rsil w=2u l=122u
+xrl2 vdd outn vss rsil w=2u l=122u
+
+* wire load estimates
+cwire1 outp vss 15f
+cwire2 outn vss 15f
+
+.ends lna_load

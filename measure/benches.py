@@ -1,0 +1,149 @@
+from pathlib import Path
+
+import numpy as np
+
+from measure import band, fourier, noise, sparam
+from measure.constants import (
+    BAND_CENTER,
+    BAND_START,
+    BAND_STOP,
+    NOISE_BAND_START,
+    PAD_LOSS_DB,
+    SUPPLY_MATCH,
+)
+from measure.errors import MeasureError
+from measure.readers import read_point, read_table, require_real
+
+
+def _differential(path, positive, negative, what):
+    difference = positive - negative
+    if np.any(difference == 0):
+        raise MeasureError(f"{path}: differential {what} is zero")
+    return difference
+
+
+def _pin_noise_figure(path):
+    frequency, columns = read_table(path, ["inoise_spectrum"])
+    spectrum = require_real(path, "inoise_spectrum", columns["inoise_spectrum"])
+    try:
+        figure = noise.noise_figure_db(spectrum)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return frequency, noise.deembed_pad(figure, PAD_LOSS_DB)
+
+
+def post_ac(directory):
+    path = Path(directory) / "ac.dat"
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
+    frequency, columns = read_table(path, names)
+
+    output = _differential(path, columns["v(outp)"], columns["v(outn)"], "output")
+    source = _differential(path, columns["v(inp)"], columns["v(inn)"], "input")
+    gain = 20 * np.log10(abs(output) / abs(source))
+
+    figures = {
+        "gain_min_db": band.worst(frequency, gain, BAND_START, BAND_STOP, "min"),
+        "gain_0g7_db": band.value_at(frequency, gain, BAND_START),
+        "gain_1g8_db": band.value_at(frequency, gain, BAND_CENTER),
+        "gain_2g7_db": band.value_at(frequency, gain, BAND_STOP),
+    }
+    return figures, []
+
+
+def post_noise(directory):
+    frequency, figure = _pin_noise_figure(Path(directory) / "noise.dat")
+    figures = {
+        "nf_max_db": band.worst(frequency, figure, NOISE_BAND_START, BAND_STOP, "max"),
+        "nf_band_max_db": band.worst(frequency, figure, BAND_START, BAND_STOP, "max"),
+        "nf_0g9_db": band.value_at(frequency, figure, NOISE_BAND_START),
+        "nf_1g8_db": band.value_at(frequency, figure, BAND_CENTER),
+        "nf_2g7_db": band.value_at(frequency, figure, BAND_STOP),
+    }
+    return figures, []
+
+
+def post_sparam(directory):
+    path = Path(directory) / "sparam.dat"
+    names = [sparam.single_ended_name(row, column) for row in range(1, 5) for column in range(1, 5)]
+    frequency, columns = read_table(path, names)
+
+    sdd = sparam.differential(frequency, sparam.assemble(columns))
+    k, delta = sparam.rollett(sdd)
+    if np.any(np.isnan(k)):
+        raise MeasureError(f"{path}: Rollett K undefined where Sdd12 Sdd21 vanishes")
+
+    figures = {
+        "s11_max_db": band.worst(
+            frequency, sparam.magnitude_db(sdd[:, 0, 0]), BAND_START, BAND_STOP, "max"
+        ),
+        "s21_1g8_db": band.value_at(frequency, sparam.magnitude_db(sdd[:, 1, 0]), BAND_CENTER),
+        "k_min": float(np.min(k)),
+        "delta_max": float(np.max(delta)),
+    }
+    return figures, []
+
+
+def post_tran(directory, tone, start):
+    path = Path(directory) / "tran.dat"
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vdd)", "i(vvdd)"]
+    time, columns = read_table(path, names, scale="time")
+    for name in names:
+        require_real(path, name, columns[name])
+
+    try:
+        output = fourier.fit_tone(
+            time, columns["v(outp)"] - columns["v(outn)"], tone, start, harmonics=3
+        )
+        source = fourier.fit_tone(
+            time, columns["v(inp)"] - columns["v(inn)"], tone, start, harmonics=3
+        )
+        power = -columns["v(vdd)"] * columns["i(vvdd)"]
+        supply = fourier.window_mean(time, power, output.start, output.stop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if source.amplitude == 0:
+        raise MeasureError(f"{path}: no input tone at {tone:.6g} Hz")
+
+    figures = {
+        "gain_db": 20 * np.log10(output.amplitude / source.amplitude),
+        "supply_mw": supply * 1e3,
+    }
+    notes = [
+        f"tone fitted over {output.cycles} cycles, "
+        f"{output.start:.6g} to {output.stop:.6g} s"
+    ]
+    return figures, notes
+
+
+def post_bleeder(directory):
+    directory = Path(directory)
+    product_frequency, product = _pin_noise_figure(directory / "bleeder_product.dat")
+    grounded_frequency, grounded = _pin_noise_figure(directory / "bleeder_grounded.dat")
+    supply_path = directory / "bleeder_supply.dat"
+    supply = read_point(supply_path, ["i(vddproduct)", "i(vddgrounded)"])
+
+    product_ma = -supply["i(vddproduct)"] * 1e3
+    grounded_ma = -supply["i(vddgrounded)"] * 1e3
+    product_nf = band.value_at(product_frequency, product, BAND_STOP)
+    grounded_nf = band.value_at(grounded_frequency, grounded, BAND_STOP)
+
+    figures = {
+        "nf_product_2g7_db": product_nf,
+        "nf_grounded_2g7_db": grounded_nf,
+        "supply_product_ma": product_ma,
+        "supply_grounded_ma": grounded_ma,
+    }
+    notes = []
+
+    # the comparison is only fair at equal supply current
+    mean = (abs(product_ma) + abs(grounded_ma)) / 2
+    mismatch = abs(product_ma - grounded_ma) / mean if mean > 0 else float("inf")
+    if mismatch > SUPPLY_MATCH:
+        notes.append(
+            f"nf_reduction_db withheld: supply currents {product_ma:.6g} mA and "
+            f"{grounded_ma:.6g} mA differ by {mismatch:.2%}, "
+            f"more than {SUPPLY_MATCH:.0%}"
+        )
+    else:
+        figures["nf_reduction_db"] = grounded_nf - product_nf
+    return figures, notes

@@ -1,0 +1,2 @@
+class MeasureError(Exception):
+    """A table or a figure that cannot be trusted."""

@@ -1,0 +1,107 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.fourier import fit_tone, window_mean
+
+TONE = 1.8e9
+PERIOD = 1 / TONE
+
+
+def uneven_grid(stop, seed=7):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.01, 0.06, size=int(stop / PERIOD / 0.01) + 10) * PERIOD
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def test_fits_amplitude_and_phase_on_uneven_grid():
+    time = uneven_grid(40 * PERIOD)
+    angle = 2 * np.pi * TONE * time
+    values = 0.1 + 0.37 * np.cos(angle + 0.6) + 0.05 * np.cos(2 * angle - 1.0)
+
+    tone = fit_tone(time, values, TONE, start=5.3 * PERIOD, harmonics=2)
+    assert tone.cycles == 34
+    assert tone.amplitude == pytest.approx(0.37, rel=1e-9)
+    assert tone.phase == pytest.approx(0.6, abs=1e-9)
+    assert tone.offset == pytest.approx(0.1, abs=1e-9)
+    assert tone.harmonics[1] == pytest.approx(0.05, rel=1e-7)
+
+
+def test_fine_steps_near_crest_do_not_bias_fit():
+    # the simulator refines its step where the waveform bends, here on every
+    # positive crest, and the unfitted harmonics must not leak in with it
+    time = [0.0]
+    while time[-1] < 12.2 * PERIOD:
+        crest = math.cos(2 * math.pi * TONE * time[-1]) > 0.5
+        time.append(time[-1] + (0.004 if crest else 0.04) * PERIOD)
+    time = np.array(time)
+    angle = 2 * np.pi * TONE * time
+    values = 0.37 * np.cos(angle + 0.6) + 0.1 * np.cos(2 * angle + 1.0) + 0.2 * np.cos(3 * angle)
+
+    tone = fit_tone(time, values, TONE, start=0.0)
+    assert tone.amplitude == pytest.approx(0.37, rel=0.01)
+    assert tone.phase == pytest.approx(0.6, abs=0.01)
+
+
+def test_sine_phase_is_referred_to_time_zero():
+    time = uneven_grid(12 * PERIOD)
+    values = 2.0 * np.sin(2 * np.pi * TONE * time)
+    tone = fit_tone(time, values, TONE, start=2.1 * PERIOD)
+    assert tone.amplitude == pytest.approx(2.0, rel=1e-3)
+    assert tone.phase == pytest.approx(-math.pi / 2, abs=1e-3)
+
+
+def test_refuses_short_window():
+    time = uneven_grid(10 * PERIOD)
+    with pytest.raises(MeasureError, match="shorter than"):
+        fit_tone(time, np.cos(2 * np.pi * TONE * time), TONE, start=7.5 * PERIOD)
+
+
+def test_refuses_window_past_data():
+    time = uneven_grid(10 * PERIOD)
+    values = np.cos(2 * np.pi * TONE * time)
+    with pytest.raises(MeasureError, match="past the end"):
+        fit_tone(time, values, TONE, start=2 * PERIOD, cycles=9)
+    with pytest.raises(MeasureError, match="outside the data"):
+        fit_tone(time, values, TONE, start=-PERIOD)
+
+
+def test_refuses_coarse_steps():
+    time = np.linspace(0, 10 * PERIOD, 25)
+    with pytest.raises(MeasureError, match="too coarse"):
+        fit_tone(time, np.cos(2 * np.pi * TONE * time), TONE, start=0.0, harmonics=3)
+
+
+def test_window_mean_of_ramp():
+    time = uneven_grid(10 * PERIOD)
+    start, stop = 1.25 * PERIOD, 8.5 * PERIOD
+    assert window_mean(time, 4.0 * time / PERIOD, start, stop) == pytest.approx(2.0 * (1.25 + 8.5))
+
+
+def test_tran_bench_figures(tmp_path, wrdata, measure_cli):
+    # slow settling up to 200 ns, then fine uneven steps through 30 cycles
+    settle = np.linspace(0, 199e-9, 200)
+    window = 200e-9 + uneven_grid(30.5 * PERIOD)[1:]
+    time = np.concatenate((settle, window))
+    angle = 2 * np.pi * TONE * time
+
+    source = 5e-3 * np.cos(angle)
+    output = 25e-3 * np.cos(angle + 2.0) + 1e-3 * np.cos(3 * angle)
+    current = -5e-3 - 1e-3 * np.sin(angle) - 1e-3 * (time < 200e-9)
+    columns = {
+        "v(outp)": 0.6 + output,
+        "v(outn)": 0.6 - output,
+        "v(inp)": source,
+        "v(inn)": -source,
+        "v(vdd)": np.full_like(time, 1.2),
+        "i(vvdd)": current,
+    }
+    wrdata(tmp_path / "tran.dat", "time", time, columns)
+
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["gain_db"] == pytest.approx(20 * math.log10(5), abs=1e-3)
+    assert result.figures["supply_mw"] == pytest.approx(6.0, rel=1e-3)
