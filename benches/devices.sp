@@ -44,18 +44,17 @@ hout_n out_n 0 vsense_n 1
 vgate_p 0 gate_p dc 0.8 ac 1
 vdrain_p drain_p 0 dc -0.7
 vsense_p drain_p_sense drain_p 0
-xm5 drain_p_sense gate_p 0 0 sg13_lv_pmos w=40u l=0.5u ng=20
-+ as={source_area(2u, 20)} ad={drain_area(2u, 20)}
-+ ps={source_perimeter(2u, 20)} pd={drain_perimeter(2u, 20)}
+xm5 drain_p_sense gate_p 0 0 sg13_lv_pmos w=24u l=0.5u ng=12
++ as={source_area(2u, 12)} ad={drain_area(2u, 12)}
++ ps={source_perimeter(2u, 12)} pd={drain_perimeter(2u, 12)}
 hout_p out_p 0 vsense_p 1
 
-* cascode device
+* cascode device, 25 fingers with the outer diffusions as sources
 vgate_c gate_c 0 dc 0.6 ac 1
 vdrain_c drain_c 0 dc 0.55
 vsense_c drain_c drain_c_sense 0
-xm3 drain_c_sense gate_c 0 0 sg13_lv_nmos w=40u l=0.13u ng=20
-+ as={source_area(2u, 20)} ad={drain_area(2u, 20)}
-+ ps={source_perimeter(2u, 20)} pd={drain_perimeter(2u, 20)}
+xm3 drain_c_sense gate_c 0 0 sg13_lv_nmos w=50u l=0.13u ng=25
++ as=9.8p ad=9.8p ps=61.8u pd=61.8u
 hout_c out_c 0 vsense_c 1
 
 .control
@@ -65,13 +64,13 @@ set bias = $curplot
 
 * gate bias for the drain current
 dc vgate_n 0.2 1.2 1m
-meas dc vgs_n_v find v-sweep when i(vsense_n)=1.4m
+meas dc vgs_n_v find v-sweep when i(vsense_n)=1.46m
 alter vgate_n dc = vgs_n_v
 dc vgate_p 0.2 1.2 1m
-meas dc vsg_p_v find v-sweep when i(vsense_p)=0.7m
+meas dc vsg_p_v find v-sweep when i(vsense_p)=0.52m
 alter vgate_p dc = vsg_p_v
 dc vgate_c 0.2 1.2 1m
-meas dc vgs_cascode_v find v-sweep when i(vsense_c)=0.7m
+meas dc vgs_cascode_v find v-sweep when i(vsense_c)=0.95m
 alter vgate_c dc = vgs_cascode_v
 
 * transconductance and resistance

@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what was changed. Figures are from schematic runs.
+
+First-cut noise figure too high
+-------------------------------
+
+The first cut (bleeder 40 um / 0.5 um at 0.63 mA, I1 1.22 mA, 22 nH chokes) gave an NF of 3.7 dB at tt and 4.2 dB at slow_hot. The per-device noise at 1.8 GHz showed the bleeder drain noise at about half of F - 1, twice the plan's budget, because the kit's PMOS channel noise is 1.85 times that of the NMOS (gamma_p = 1.59). The bleeder was cut to 24 um at 0.52 mA, I1 was raised to 1.46 mA, and the chokes were raised to 27 nH, which lowered the NF at 0.9 GHz. The worst NF is now 3.64 dB at fast_hot.
+
+Degenerated bleeder starved its own bias
+----------------------------------------
+
+A 500 ohm source resistor on each bleeder cut its noise, but it pushed VBP down to 0.09 V. The second M1 replica, whose drain sat on VBP, went into triode and I5 fell to 0.41 mA instead of 0.7 mA. The replica now drains into a PMOS diode at the same Vds as the first replica, its current is mirrored into a weak-inversion sink under the M5 replica, and the bleeders have no degeneration, because the headroom that it needs is not there at 1.14 V.
+
+M1 out of saturation at the slow corners
+----------------------------------------
+
+With VCAS 0.25 V below VDD, M1 was 19 mV (slow_hot) and 26 mV (slow_cold) below saturation. VCAS now sits 0.12 V below VDD and the cascode is 50 um wide, which gives M1 at least 71 mV.
+
+I1 below its mirror ratio
+-------------------------
+
+The M1 replica is diode-connected at a Vds near 0.64 V, while M1 works near 0.3 V, so the first cut gave I1 = 1.22 mA where 1.4 mA was intended. The mirror ratio into the replica was raised from 1.4 to 1.6.
+
+Fixture resistors not at 290 K
+------------------------------
+
+The source resistor and the pad were written with ``temp=16.85``. ngspice 45 takes a resistor's instance temperature as degrees above 27 C in .noise, so they were noisy at 317 K and every NF read about 0.2 dB high. They are now written with ``temp=-10.15``, and the ``devices`` bench row ``pad_noise_temp`` shows 290.0 K at every corner.
+
+Uncharged blocking caps in the enable transient
+-----------------------------------------------
+
+In the first tran run the 1 uF blocking caps held the pins at 0 V after EN rose, because they charge through the chokes in about 20 us. The missing choke drop raised Vgs1, so I1 ran 40% high, the outputs sat at 0.43 V and the supply power read 6 mW. The deck now starts the caps at the choke drop of the typical I1 (``.ic``), and the outputs settle to the operating point within the 200 ns before the measurement window.
+
+Cross-coupling slip missed by the gain row
+------------------------------------------
+
+The planted slip that ties one cross-coupling cap to its own side's input lowers the least gain only to 13.5 dB (fast_cold), above the 12 dB limit, so the gain row does not catch it. The design keeps its gain margin. The same slip raises the NF to 5.4 dB at slow_hot, so it is planted a second time against the noise row, which catches it. The gain entry stays as a listed miss.
+
+Cascode out of saturation at a corner crossing
+----------------------------------------------
+
+With fast transistors, wcs passives, 85 C and 1.14 V, the loads are 35% above typical while I1 is 1.56 mA, the outputs sit at 0.56 V and M3 is 58 mV below saturation. Lowering VCAS moves the shortfall to M1 at slow_hot, and smaller loads cost NF at fast_hot, so neither trim fixes it alone. Tracking the load drop in the cascode bias or setting the output level by feedback is needed. The case stays in signoff/pending until then.

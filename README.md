@@ -1,0 +1,114 @@
+# twincross-lna
+
+twincross-lna is a differential wideband low-noise amplifier for the 0.7 to 2.7 GHz LTE bands, built as hard IP for the front end of a receiver in IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C and uses sg13_lv devices only.
+
+The input stage is a capacitively cross-coupled common-gate (CCC-CG) pair. Each side also carries a small PMOS current bleeder whose gate is coupled through a cap_cmim to the opposite input, after the wideband LTE LNA of Hidayov et al. ("0.7–2.7 GHz wideband CMOS low-noise amplifier for LTE application", Electronics Letters, 2013, section "Circuit design"). The bleeders take part of the pair's current away from the rsil loads and add transconductance of their own. A plain cascode separates the pair from the loads, and a mirror bias generator with an enable pin sets every current from a 50 uA reference. The source chokes are off-chip coils and sit outside the drawn core.
+
+```
+            VDD ----+-----------+----------- VDD
+                    |           |
+                   RL1         RL2            rsil loads
+     OUTP ---------+|           |+---------- OUTN
+                  M3 (VCAS)    M4             cascode
+     VDD -- M5 --- XP           XN --- M6 -- VDD
+     (gate: Cb to INN)  |     |  (gate: Cb to INP)   PMOS bleeders
+                    M1          M2            CCC-CG pair
+     (gate: Cc to INN)  |     |  (gate: Cc to INP)
+     INP -----------+           +------------ INN
+                    |           |
+                   LS1         LS2            source chokes, off core
+                    |           |
+     VSS -----------+-----------+------------ VSS
+
+     IREF, EN --> bias --> VBN (M1, M2 gates through 20 kohm)
+                       --> VBP (M5, M6 gates through 20 kohm)
+                       --> VCAS (M3, M4 gates)
+```
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential RF input, also the sources of M1 and M2; each has a choke to VSS |
+| OUTP, OUTN | output | differential output at the rsil loads, about 0.8 V dc at 1.2 V and 27 C |
+| IREF | input | 50 uA reference current into the pin |
+| EN | input | static CMOS enable, active high |
+| VDD, VSS | supply | 1.14 to 1.26 V |
+
+With EN low, VBN is pulled to VSS, VBP, VCAS and the mirror gates to VDD, and IREF is clamped to VSS, so no node floats and the supply current is leakage only.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| Input pair | circuits/lna_input_pair.spice | M1, M2 (72 um / 0.13 um), 1.5 pF cross-coupling caps, 20 kohm rppd gate feeds |
+| Cascode | circuits/lna_cascode.spice | M3, M4 (50 um / 0.13 um) |
+| Bleeder | circuits/lna_bleeder.spice | M5, M6 (24 um / 0.5 um PMOS), 1 pF gate coupling caps, 20 kohm rppd gate feeds |
+| Load | circuits/lna_load.spice | 430 ohm rsil resistors |
+| Bias | circuits/lna_bias.spice | reference mirrors, two M1 replicas, M5 replica, VCAS branch, decoupling, enable switches |
+| Core | circuits/lna_core.spice | the five blocks above, the part to be drawn |
+| LNA | circuits/lna.spice | the core and the two source chokes |
+| Choke | circuits/lna_choke.spice | 27 nH coil with its series resistance for Q = 10 at 2 GHz |
+
+The choke inductance is one parameter (`choke_inductance`). The coil model and the source resistor of the M1 replica in the bias both read it, so the replica carries the choke's dc drop.
+
+## Results
+
+The figures below come from `signoff run signoff/lna.toml` on this tree, with the schematic netlists of every block, junction areas on every device and estimated wire capacitances on the RF nets. No layout exists yet, so no figure comes from an extracted netlist. The five corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs) and fast_hot (ff, 1.26 V, 85 C, bcs).
+
+| Row | Limit | Typical | Worst corner | Source |
+|---|---|---|---|---|
+| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 19.8 dB | 18.3 dB (fast_cold) | schematic |
+| Gain at 0.7 / 1.8 / 2.7 GHz | | 21.5 / 20.7 / 19.8 dB | 19.3 / 18.9 / 18.3 dB (fast_cold) | schematic |
+| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 3.15 dB | 3.64 dB (fast_hot) | schematic |
+| NF at 0.9 / 1.8 / 2.7 GHz | | 3.15 / 2.97 / 3.10 dB | 3.64 / 3.44 / 3.58 dB (fast_hot) | schematic |
+| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -12.9 dB | -11.7 dB (fast_cold) | schematic |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | 48 | 31 (slow_hot) | schematic |
+| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.43 | 0.45 (slow_hot) | schematic |
+| Supply power, typical corner | at most 10 mW | 3.90 mW | | schematic |
+| 1.8 GHz tone gain after EN rises | at least 12 dB | 20.7 dB | 19.1 dB (fast_cold) | schematic |
+| Gain, 8 mismatch samples at tt | at least 12 dB | | 19.4 dB | schematic |
+| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.22 dB | schematic |
+| S11, 8 mismatch samples at tt | at most -8 dB | | -12.4 dB | schematic |
+| Rollett K, 8 mismatch samples at tt | above 1 | | 44 | schematic |
+| IIP3, two tones near 1.8 GHz | at least -12 dBm | not built | | model |
+| Model NF error | at most 0.5 dB | not built | | model |
+| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.20 dB, missed | | schematic |
+| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 3.37 dB, missed | | schematic |
+
+The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.46 mA, I5 = 0.52 mA and IL = 0.94 mA per side. Every Vds - Vdsat margin of the signal path and the bias replicas is at least 71 mV at every corner (`op` bench).
+
+The crossing of fast transistors with wcs passives at 85 C and 1.14 V was run once (`make crossings`, recorded in runs/crossings.txt). There the cascode M3 leaves saturation (Vds - Vdsat of -58 mV) because the rsil loads are 35% above typical while I1 is at its highest. Gain and NF still hold at that crossing (20.1 dB and 3.38 dB). It is listed in signoff/pending.
+
+Open items, unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
+
+## Benches
+
+| Bench | Deck | Figures |
+|---|---|---|
+| ac | benches/ac.sp | gain_min_db, gain at 0.7, 1.8 and 2.7 GHz, output dc level |
+| noise | benches/noise.sp | nf_max_db (0.9 to 2.7 GHz), nf_band_max_db (0.7 to 2.7 GHz), NF at 0.9, 1.8 and 2.7 GHz |
+| sparam | benches/sparam.sp | s11_max_db, k_min, delta_max, output dc level with the ports attached |
+| tran | benches/tran.sp | gain_db of a -40 dBm 1.8 GHz tone after EN rises, supply_mw |
+| bleeder | benches/bleeder.sp | NF at 2.7 GHz of the product core and of the same core with grounded bleeder coupling caps, both supply currents |
+| op | benches/op.sp | I1, I5, IL, Vds - Vdsat margins, power-down current and levels |
+| devices | benches/devices.sp | 4kTR check of a lone rsil and rppd, choke Q, fixture resistor noise temperature, gamma of M1, M3 and M5 |
+
+The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins. The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. Only a run whose last line is SIGNOFF PASS is signed off. Until the model and the layout exist the run ends SIGNOFF OPEN.
+
+| Command | What it does |
+|---|---|
+| `make` | runs every bench at the typical corner and prints the figure table |
+| `make check` | runs the tests, then `signoff run` on every configuration in signoff/, as CI does |
+| `make test` | runs the measurement tests only |
+| `make crossings` | runs the op, ac, noise and sparam benches at the corner crossings and records them in runs/crossings.txt |
+
+`bash .ci/run` installs the packages, runs `make check`, and prints signoff/pending and its own run time.
+
+## Documents
+
+doc/design_review.rst holds the design review findings and the run that covers each. doc/failures.rst records each design failure met so far with its cause and fix.
