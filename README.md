@@ -54,27 +54,27 @@ The choke inductance is one parameter (`choke_inductance`). The coil model and t
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on this tree, with the schematic netlists of every block, junction areas on every device and estimated wire capacitances on the RF nets. No layout exists yet, so no figure comes from an extracted netlist. The five corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs) and fast_hot (ff, 1.26 V, 85 C, bcs).
+The figures below come from `signoff run signoff/lna.toml` on this tree (the bench of each row is named in the last column), with the schematic netlists of every block, junction areas on every device and estimated wire capacitances on the RF nets. No layout exists yet, so no figure comes from an extracted netlist. The five corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs) and fast_hot (ff, 1.26 V, 85 C, bcs).
 
-| Row | Limit | Typical | Worst corner | Source |
-|---|---|---|---|---|
-| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 19.8 dB | 18.3 dB (fast_cold) | schematic |
-| Gain at 0.7 / 1.8 / 2.7 GHz | | 21.5 / 20.7 / 19.8 dB | 19.3 / 18.9 / 18.3 dB (fast_cold) | schematic |
-| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 3.15 dB | 3.64 dB (fast_hot) | schematic |
-| NF at 0.9 / 1.8 / 2.7 GHz | | 3.15 / 2.97 / 3.10 dB | 3.64 / 3.44 / 3.58 dB (fast_hot) | schematic |
-| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -12.9 dB | -11.7 dB (fast_cold) | schematic |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | 48 | 31 (slow_hot) | schematic |
-| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.43 | 0.45 (slow_hot) | schematic |
-| Supply power, typical corner | at most 10 mW | 3.90 mW | | schematic |
-| 1.8 GHz tone gain after EN rises | at least 12 dB | 20.7 dB | 19.1 dB (fast_cold) | schematic |
-| Gain, 8 mismatch samples at tt | at least 12 dB | | 19.4 dB | schematic |
-| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.22 dB | schematic |
-| S11, 8 mismatch samples at tt | at most -8 dB | | -12.4 dB | schematic |
-| Rollett K, 8 mismatch samples at tt | above 1 | | 44 | schematic |
-| IIP3, two tones near 1.8 GHz | at least -12 dBm | not built | | model |
-| Model NF error | at most 0.5 dB | not built | | model |
-| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.20 dB, missed | | schematic |
-| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 3.37 dB, missed | | schematic |
+| Row | Limit | Typical | Worst corner | Source | Bench |
+|---|---|---|---|---|---|
+| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 19.8 dB | 18.3 dB (fast_cold) | schematic | ac |
+| Gain at 0.7 / 1.8 / 2.7 GHz | | 21.5 / 20.7 / 19.8 dB | 19.3 / 18.9 / 18.3 dB (fast_cold) | schematic | ac |
+| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 3.15 dB | 3.64 dB (fast_hot) | schematic | noise |
+| NF at 0.9 / 1.8 / 2.7 GHz | | 3.15 / 2.97 / 3.10 dB | 3.64 / 3.44 / 3.58 dB (fast_hot) | schematic | noise |
+| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -12.9 dB | -11.7 dB (fast_cold) | schematic | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | 48 | 31 (slow_hot) | schematic | sparam |
+| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.43 | 0.45 (slow_hot) | schematic | sparam |
+| Supply power, typical corner | at most 10 mW | 3.90 mW | | schematic | tran |
+| 1.8 GHz tone gain after EN rises | at least 12 dB | 20.7 dB | 19.1 dB (fast_cold) | schematic | tran |
+| Gain, 8 mismatch samples at tt | at least 12 dB | | 19.4 dB | schematic | ac |
+| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.22 dB | schematic | noise |
+| S11, 8 mismatch samples at tt | at most -8 dB | | -12.4 dB | schematic | sparam |
+| Rollett K, 8 mismatch samples at tt | above 1 | | 44 | schematic | sparam |
+| IIP3, two tones near 1.8 GHz | at least -12 dBm | not built | | model | model |
+| Model NF error | at most 0.5 dB | not built | | model | model |
+| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.20 dB, missed | 0.18 dB (slow_hot) | schematic | bleeder |
+| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 3.37 dB, missed | | schematic | noise |
 
 The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.46 mA, I5 = 0.52 mA and IL = 0.94 mA per side. Every Vds - Vdsat margin of the signal path and the bias replicas is at least 71 mV at every corner (`op` bench).
 
