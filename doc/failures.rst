@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. Figures are from schematic runs.
+Each entry gives what failed, why, and what was changed. The figures of each failure come from `signoff sim` runs of the named benches on the schematic netlists as they stood before the fix. The figures after the fix come from `signoff run signoff/lna.toml`, or from `make crossings` where the crossing is named.
 
 First-cut noise figure too high
 -------------------------------
