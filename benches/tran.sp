@@ -16,19 +16,29 @@ xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate
 xmixern outn 0 mixer_gate
 xreference iref vdd reference
-venable enable 0 pulse(0 {vdd} 2n 100p 100p 1 2)
+* en is high at its dc value in the op, and rises at 2 ns in the tran
+venable enable 0 dc {vdd} pulse(0 {vdd} 2n 100p 100p 1 2)
 renable enable en 1k
 
 * the 1 uF blocking caps would take 20 us to charge to the pins' dc level,
-* so they start charged to the choke drop at the typical i1 of 1.46 mA
-.ic v(inp)={1.46m * choke_resistance} v(inn)={1.46m * choke_resistance}
+* so they start at the level that the enabled operating point gives
+.param pin_level = 0
+.ic v(inp)={pin_level} v(inn)={pin_level}
 
 .option method=gear
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 300n 0 2p
-wrdata tran.dat v(outp) v(outn) v(inp) v(inn) v(vdd) i(vvdd)
+
+* enabled operating point, the final value of the turn-on
+op
+wrdata tran_final.dat i(vvdd) v(inp)
+let level = v(inp)
+alterparam pin_level = $&level
+reset
+
+tran 2p 700n 0 2p
+wrdata tran.dat v(outp) v(outn) v(inp) v(inn) v(vdd) i(vvdd) v(en)
 .endc
 
 .end

@@ -47,3 +47,12 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
      - moderate
      - The model is to compose the large-signal dc transfers of the blocks out to twice IL and report the compression point beside IIP3. ``make twotone`` is to run at -35 dBm per tone.
      - Not built yet. The model and ``make twotone`` are listed in signoff/pending.
+
+Cascode bias and load drop
+--------------------------
+
+The first cut held VCAS 0.12 V below VDD, so the node XP under the cascode followed both VDD and Vgs3, and the stack from VDD through RL, M3, M1 and the choke ran out of room at one corner crossing. The revised bias takes VCAS from a diode-connected NMOS (xmcb, 1 um / 0.13 um) that carries 100 uA from the PMOS mirror of the reference, about five times the current density of M3, with its source on 1.7 kohm of rppd and an NMOS enable switch to VSS. VCAS is therefore Vgs(xmcb) plus about 170 mV, and XP = VCAS - Vgs3 sits between 0.29 and 0.39 V at every corner instead of between 0.29 and 0.55 V. Because xmcb and M3 are of one device type, the threshold of both moves together, and XP keeps M1 about 60 to 140 mV above Vdsat.
+
+M3 still needs Vout - XP >= Vdsat3 + 50 mV, with Vout = VDD - IL RL. The rsil loads are 1.35 times their typical value at 85 C with wcs passives, so the load drop IL RL at the typical corner must come down from 0.39 V to about 0.35 V. This is to be done with a larger bleeder share of I1 or a lower RL, whichever a recorded sweep shows to cost the least noise figure.
+
+With EN low, VCAS is pulled to VDD as before, and the switch under the diode opens so that the diode stack draws no current.

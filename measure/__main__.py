@@ -4,7 +4,7 @@ import os
 import sys
 
 from measure import benches
-from measure.constants import TONE, TONE_START
+from measure.constants import TONE
 from measure.errors import MeasureError
 
 POSTS = {
@@ -26,7 +26,6 @@ def _parser():
     parser.add_argument("bench", choices=sorted(POSTS))
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--tone", type=float, default=TONE, help="tran tone in Hz")
-    parser.add_argument("--start", type=float, default=TONE_START, help="tran window start in s")
     return parser
 
 
@@ -42,7 +41,7 @@ def main(argv=None):
             raise MeasureError(f"{directory}: run folder not found")
 
         if bench == "tran":
-            figures, notes = benches.post_tran(directory, arguments.tone, arguments.start)
+            figures, notes = benches.post_tran(directory, arguments.tone)
         else:
             figures, notes = POSTS[bench](directory)
         for name, value in figures.items():

@@ -9,7 +9,9 @@ from measure.constants import (
     BAND_STOP,
     NOISE_BAND_START,
     PAD_LOSS_DB,
+    SETTLED,
     SUPPLY_MATCH,
+    TONE_WINDOW_CYCLES,
 )
 from measure.errors import MeasureError
 from measure.readers import read_point, read_table, require_real
@@ -83,22 +85,36 @@ def post_sparam(directory):
     return figures, []
 
 
-def post_tran(directory, tone, start):
-    path = Path(directory) / "tran.dat"
-    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vdd)", "i(vvdd)"]
+def post_tran(directory, tone):
+    directory = Path(directory)
+    path = directory / "tran.dat"
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vdd)", "i(vvdd)", "v(en)"]
     time, columns = read_table(path, names, scale="time")
     for name in names:
         require_real(path, name, columns[name])
+    final_path = directory / "tran_final.dat"
+    final = read_point(final_path, ["i(vvdd)"])["i(vvdd)"]
+    if final >= 0:
+        raise MeasureError(f"{final_path}: supply current {final:.6g} A does not flow into the lna")
 
     try:
+        enabled = fourier.rising_crossing(time, columns["v(en)"], np.mean(columns["v(vdd)"]) / 2)
+        settled = fourier.settling_time(time, columns["i(vvdd)"], final, SETTLED, 1 / tone)
+        cycles = fourier.whole_cycles(time, tone, settled)
+        if cycles < TONE_WINDOW_CYCLES:
+            raise MeasureError(
+                f"supply settles at {settled:.6g} s, which leaves {cycles} cycles "
+                f"of the tone, fewer than {TONE_WINDOW_CYCLES}"
+            )
         output = fourier.fit_tone(
-            time, columns["v(outp)"] - columns["v(outn)"], tone, start, harmonics=3
+            time, columns["v(outp)"] - columns["v(outn)"], tone, settled, harmonics=3
         )
         source = fourier.fit_tone(
-            time, columns["v(inp)"] - columns["v(inn)"], tone, start, harmonics=3
+            time, columns["v(inp)"] - columns["v(inn)"], tone, settled, harmonics=3
         )
         power = -columns["v(vdd)"] * columns["i(vvdd)"]
         supply = fourier.window_mean(time, power, output.start, output.stop)
+        current = fourier.window_mean(time, columns["i(vvdd)"], output.start, output.stop)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     if source.amplitude == 0:
@@ -107,6 +123,8 @@ def post_tran(directory, tone, start):
     figures = {
         "gain_db": 20 * np.log10(output.amplitude / source.amplitude),
         "supply_mw": supply * 1e3,
+        "turnon_ns": (settled - enabled) * 1e9,
+        "supply_error_pct": 100 * abs(current / final - 1),
     }
     notes = [
         f"tone fitted over {output.cycles} cycles, "

@@ -124,3 +124,43 @@ def window_mean(time, values, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(grid, time, values)
     return float(np.trapezoid(samples, grid) / (stop - start))
+
+
+def settling_time(time, values, final, tolerance, period):
+    """First time after which the one-period average of values stays within
+    tolerance of final, to the end of the data."""
+    time, values = _check_waveform(time, values)
+    if final == 0:
+        raise MeasureError("final value is zero, no relative tolerance")
+    if period <= 0 or time[-1] - time[0] < 2 * period:
+        raise MeasureError(f"data shorter than two periods of {period:.6g} s")
+
+    # centred box average on a uniform grid of a hundred points a period
+    step = period / 100
+    grid = np.arange(time[0], time[-1] + step / 2, step)
+    samples = np.interp(grid, time, values)
+    box = np.ones(100) / 100
+    average = np.convolve(samples, box, mode="valid")
+    centres = grid[:len(average)] + 49.5 * step
+
+    outside = np.abs(average / final - 1) > tolerance
+    if outside[-1]:
+        raise MeasureError(
+            f"not within {tolerance:.0%} of {final:.6g} by the end of the data, "
+            f"last one-period average {average[-1]:.6g}"
+        )
+    if not outside.any():
+        return float(centres[0])
+    return float(centres[np.nonzero(outside)[0][-1] + 1])
+
+
+def rising_crossing(time, values, level):
+    """First time values rise through level, linearly interpolated."""
+    time, values = _check_waveform(time, values)
+    above = values >= level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(rises) == 0:
+        raise MeasureError(f"never rises through {level:.6g}")
+    k = rises[0]
+    share = (level - values[k]) / (values[k + 1] - values[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))

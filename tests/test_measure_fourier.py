@@ -81,16 +81,23 @@ def test_window_mean_of_ramp():
     assert window_mean(time, 4.0 * time / PERIOD, start, stop) == pytest.approx(2.0 * (1.25 + 8.5))
 
 
-def test_tran_bench_figures(tmp_path, wrdata, measure_cli):
-    # slow settling up to 200 ns, then fine uneven steps through 30 cycles
-    settle = np.linspace(0, 199e-9, 200)
-    window = 200e-9 + uneven_grid(30.5 * PERIOD)[1:]
-    time = np.concatenate((settle, window))
+FINAL = 5e-3
+TAU = 10e-9
+EDGE = 2e-9
+
+
+def write_turn_on(folder, wrdata, dip=None, stop=200e-9):
+    # supply current rises with one time constant after en, under a tone ripple
+    time = np.arange(0, stop, 20e-12)
     angle = 2 * np.pi * TONE * time
+    enabled = np.clip((time - EDGE) / 100e-12, 0, 1)
+    rise = np.where(time > EDGE, 1 - np.exp(-(time - EDGE) / TAU), 0.0)
+    current = -FINAL * rise - 1e-3 * np.sin(angle) * rise
+    if dip is not None:
+        current[(time >= dip[0]) & (time < dip[1])] *= 0.95
 
     source = 5e-3 * np.cos(angle)
     output = 25e-3 * np.cos(angle + 2.0) + 1e-3 * np.cos(3 * angle)
-    current = -5e-3 - 1e-3 * np.sin(angle) - 1e-3 * (time < 200e-9)
     columns = {
         "v(outp)": 0.6 + output,
         "v(outn)": 0.6 - output,
@@ -98,10 +105,59 @@ def test_tran_bench_figures(tmp_path, wrdata, measure_cli):
         "v(inn)": -source,
         "v(vdd)": np.full_like(time, 1.2),
         "i(vvdd)": current,
+        "v(en)": 1.2 * enabled,
     }
-    wrdata(tmp_path / "tran.dat", "time", time, columns)
+    wrdata(folder / "tran.dat", "time", time, columns)
+    wrdata(folder / "tran_final.dat", "i(vvdd)", [1.0], {"i(vvdd)": [-FINAL], "v(inp)": [0.05]})
 
+
+def test_tran_bench_figures(tmp_path, wrdata, measure_cli):
+    write_turn_on(tmp_path, wrdata)
     result = measure_cli("tran", "--dir", tmp_path)
     assert result.returncode == 0, result.stderr
+
+    # within 1% from tau ln(100) after the edge; en crosses half swing 50 ps in.
+    # the ripple times the rise leaves a period average that moves this by 20 ps
+    settled = EDGE + TAU * math.log(100)
+    assert result.figures["turnon_ns"] == pytest.approx((settled - EDGE - 50e-12) * 1e9, abs=0.05)
     assert result.figures["gain_db"] == pytest.approx(20 * math.log10(5), abs=1e-3)
-    assert result.figures["supply_mw"] == pytest.approx(6.0, rel=1e-3)
+
+    # mean of the settling tail over the window, whole tone cycles
+    cycles = math.floor((200e-9 - 20e-12 - settled) * TONE)
+    stop = settled + cycles / TONE
+    tail = TAU * (math.exp(-(settled - EDGE) / TAU) - math.exp(-(stop - EDGE) / TAU)) / (stop - settled)
+    assert result.figures["supply_mw"] == pytest.approx(1.2 * FINAL * (1 - tail) * 1e3, rel=2e-4)
+    assert result.figures["supply_error_pct"] == pytest.approx(100 * tail, abs=2e-3)
+
+
+def test_turn_on_ends_after_the_last_excursion(tmp_path, wrdata, measure_cli):
+    write_turn_on(tmp_path, wrdata, dip=(60e-9, 70e-9))
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # a 5% dip moves the one-period average by 1% while it covers a fifth of
+    # the period, so the average settles 0.3 periods after the dip ends
+    assert result.figures["turnon_ns"] == pytest.approx(70 + 0.3 / TONE * 1e9 - 2.05, abs=0.02)
+
+
+def test_tran_refuses_current_that_never_settles(tmp_path, wrdata, measure_cli):
+    write_turn_on(tmp_path, wrdata, dip=(150e-9, 200e-9))
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not within 1%" in result.stderr
+
+
+def test_tran_refuses_short_window(tmp_path, wrdata, measure_cli):
+    write_turn_on(tmp_path, wrdata, dip=(60e-9, 120e-9))
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "fewer than 180" in result.stderr
+
+
+def test_tran_refuses_missing_final_point(tmp_path, wrdata, measure_cli):
+    write_turn_on(tmp_path, wrdata)
+    (tmp_path / "tran_final.dat").unlink()
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "tran_final.dat: file not found" in result.stderr
