@@ -49,7 +49,7 @@ xterminals_m5_replica xdut.xcore.vbp xdut.xcore.vbp vdd vdd m5_replica_d m5_repl
 xprobe_m5_replica m5_replica_d m5_replica_g m5_replica_s m5_replica_b sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 xterminals_replica_feed xdut.xcore.vbn xdut.xcore.xbias.pg vdd vdd replica_feed_d replica_feed_g replica_feed_s replica_feed_b probe_terminals
-xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=16.4u l=1u ng=8 as=3.731p ad=3.116p ps=24.14u pd=19.44u
+xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=62.4u l=1u ng=24 as=12.64p ad=11.86p ps=77.32u pd=71.52u
 
 xterminals_m5_replica_sink xdut.xcore.vbp xdut.xcore.xbias.nb 0 0 m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b probe_terminals
 xprobe_m5_replica_sink m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
