@@ -4,7 +4,7 @@
 * the pad is held at 290 K, so its noise factor equals its loss. ngspice 45 takes
 * a resistor's instance temp as degrees above 27 C in .noise, so -10.15 is 290 K
 * at every corner; the devices bench checks this.
-.subckt balun src pinp pinn
+.subckt balun src pinp pinn block=1u
 rpad1 src mid 1.4387 temp=-10.15
 rpad2 mid 0 868.1 temp=-10.15
 rpad3 mid primary 1.4387 temp=-10.15
@@ -14,8 +14,8 @@ vsensep secp outp 0
 vsensen secn outn 0
 fprimp primary 0 vsensep {sqrt(2) / 2}
 fprimn primary 0 vsensen {-sqrt(2) / 2}
-cblockp outp pinp 1u
-cblockn outn pinn 1u
+cblockp outp pinp {block}
+cblockn outn pinn {block}
 .ends balun
 
 * passive mixer switch gate, 20 um / 0.13 um with source and drain at vss

@@ -11,7 +11,9 @@ twincross-lna enable and 1.8 GHz tone
 vvdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 6.325m 1.8g 20n)
 rsource source src 50 temp=-10.15
-xbalun src inp inn balun
+* 100 pF blocking caps charge to the pins' dc level within the turn-on,
+* where 1 uF would take 20 us; at 1.8 GHz they are 0.9 ohm against 50 ohm
+xbalun src inp inn balun block=100p
 xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate
 xmixern outn 0 mixer_gate
@@ -19,11 +21,6 @@ xreference iref vdd reference
 * en is high at its dc value in the op, and rises at 2 ns in the tran
 venable enable 0 dc {vdd} pulse(0 {vdd} 2n 100p 100p 1 2)
 renable enable en 1k
-
-* the 1 uF blocking caps would take 20 us to charge to the pins' dc level,
-* so they start at the level that the enabled operating point gives
-.param pin_level = 0
-.ic v(inp)={pin_level} v(inn)={pin_level}
 
 .option method=gear
 .control
@@ -33,9 +30,6 @@ set wr_vecnames
 * enabled operating point, the final value of the turn-on
 op
 wrdata tran_final.dat i(vvdd) v(inp)
-let level = v(inp)
-alterparam pin_level = $&level
-reset
 
 tran 2p 700n 0 2p
 wrdata tran.dat v(outp) v(outn) v(inp) v(inn) v(vdd) i(vvdd) v(en)
