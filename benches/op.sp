@@ -31,7 +31,7 @@ bbulk bp 0 v=v(b)
 .ends probe_terminals
 
 xterminals_m1 xdut.xcore.xp xdut.xcore.xpair.gp inp 0 m1_d m1_g m1_s m1_b probe_terminals
-xprobe_m1 m1_d m1_g m1_s m1_b sg13_lv_nmos w=72u l=0.13u ng=36 as=14.28p ad=13.68p ps=90.28u pd=85.68u
+xprobe_m1 m1_d m1_g m1_s m1_b sg13_lv_nmos w=108u l=0.13u ng=54 as=21.12p ad=20.52p ps=133.1u pd=128.5u
 
 xterminals_m3 outp xdut.xcore.vcas xdut.xcore.xp 0 m3_d m3_g m3_s m3_b probe_terminals
 xprobe_m3 m3_d m3_g m3_s m3_b sg13_lv_nmos w=50u l=0.13u ng=25 as=10.44p ad=10.44p ps=64.26u pd=64.26u
@@ -40,16 +40,16 @@ xterminals_m5 xdut.xcore.xp xdut.xcore.xbleeder.g5 vdd vdd m5_d m5_g m5_s m5_b p
 xprobe_m5 m5_d m5_g m5_s m5_b sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 xterminals_replica1 xdut.xcore.vbn xdut.xcore.vbn xdut.xcore.xbias.source1 0 replica1_d replica1_g replica1_s replica1_b probe_terminals
-xprobe_replica1 replica1_d replica1_g replica1_s replica1_b sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+xprobe_replica1 replica1_d replica1_g replica1_s replica1_b sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
 
 xterminals_replica2 xdut.xcore.xbias.bleed xdut.xcore.vbn xdut.xcore.xbias.source2 0 replica2_d replica2_g replica2_s replica2_b probe_terminals
-xprobe_replica2 replica2_d replica2_g replica2_s replica2_b sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+xprobe_replica2 replica2_d replica2_g replica2_s replica2_b sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
 
 xterminals_m5_replica xdut.xcore.vbp xdut.xcore.vbp vdd vdd m5_replica_d m5_replica_g m5_replica_s m5_replica_b probe_terminals
 xprobe_m5_replica m5_replica_d m5_replica_g m5_replica_s m5_replica_b sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 xterminals_replica_feed xdut.xcore.vbn xdut.xcore.xbias.pg vdd vdd replica_feed_d replica_feed_g replica_feed_s replica_feed_b probe_terminals
-xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=62.4u l=1u ng=24 as=12.64p ad=11.86p ps=77.32u pd=71.52u
+xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=66u l=1u ng=24 as=13.36p ad=12.54p ps=81.22u pd=75.12u
 
 xterminals_m5_replica_sink xdut.xcore.vbp xdut.xcore.xbias.nb 0 0 m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b probe_terminals
 xprobe_m5_replica_sink m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u

@@ -12,21 +12,21 @@ xmref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u p
 * nmos mirror, 50 uA to the pmos diode
 xmnp pg iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* pmos mirror, 1.56 times into the m1 replica, twice into the cascode branch.
+* pmos mirror, 1.65 times into the m1 replica, twice into the cascode branch.
 * wide, so that the cascode feed keeps its current down to 1.14 V at tt;
 * at the slow corners it still runs in triode, and vcas then follows vdd
 xmpref pg pg vdd vdd sg13_lv_pmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
-xmprep vbn pg vdd vdd sg13_lv_pmos w=62.4u l=1u ng=24 as=12.64p ad=11.86p ps=77.32u pd=71.52u
+xmprep vbn pg vdd vdd sg13_lv_pmos w=66u l=1u ng=24 as=13.36p ad=12.54p ps=81.22u pd=75.12u
 xmpcas vcas pg vdd vdd sg13_lv_pmos w=80u l=1u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
 
 * m1 replica at 1/20 width. its source resistor is twenty choke resistances,
 * so vbn carries the choke's dc drop; 17.5 ohm heads at each end of the rppd bar
-xmrep1 vbn vbn source1 vss sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+xmrep1 vbn vbn source1 vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
 xrs1 source1 vss vss rppd w=2u l={2e-6 * (20 * choke_resistance - 35) / 260}
 
 * second m1 replica, so that i5 tracks i1. its drain sits at a pmos diode,
 * which matches the first replica's vds and keeps it clear of vbp
-xmrep2 bleed vbn source2 vss sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
+xmrep2 bleed vbn source2 vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
 xrs2 source2 vss vss rppd w=2u l={2e-6 * (20 * choke_resistance - 35) / 260}
 
 * replica current, 4/7 of it, turned into a sink for the m5 replica
@@ -40,11 +40,11 @@ xmnbm vbp nb vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=4
 xmp5rep vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * cascode gate from a diode at five times the current density of m3 on
-* 140 mV of rppd, so that xp sits near 0.35 V whatever the process.
+* 130 mV of rppd, so that xp sits near 0.35 V whatever the process.
 * vcas tied to vdd would let xp follow vdd and vgs3 and leave no room
 * for m3 at ff, wcs passives, 85 C and 1.14 V
 xmcb vcas vcas ycas vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrcb ycas ysw vss rppd w=2u l=10.5u
+xrcb ycas ysw vss rppd w=2u l=9.5u
 xscb ysw en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
 
 * decoupling

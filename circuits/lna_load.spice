@@ -2,9 +2,10 @@
 
 .subckt lna_load outp outn vdd vss
 
-* 430 ohm, 0.40 V at 0.95 mA
-xrl1 vdd outp vss rsil w=2u l=122u
-xrl2 vdd outn vss rsil w=2u l=122u
+* 365 ohm, 0.32 V at 0.89 mA. a larger drop leaves m3 short of room
+* at ff, 85 C and 1.14 V, where wcs rsil is 1.35 times typical
+xrl1 vdd outp vss rsil w=2u l=104u
+xrl2 vdd outn vss rsil w=2u l=104u
 
 * wire load estimates
 cwire1 outp vss 15f
