@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran bleeder op devices
 CROSSINGS := fast_wcs_hot_low,fast_hot_low,slow_bcs_cold_high
 
-.PHONY: all check test signoff crossings breakdown clean
+.PHONY: all check test signoff crossings breakdown sweep clean
 
 all:
 	mkdir -p build
@@ -31,6 +31,10 @@ crossings:
 
 breakdown:
 	python3 runs/noise_breakdown.py
+
+# about forty variant designs, three signoff runs at a time
+sweep:
+	python3 runs/sweep.py
 
 clean:
 	rm -rf build

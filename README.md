@@ -94,6 +94,8 @@ Open items, unmet rows and parts not yet built are listed in signoff/pending, wh
 | op | benches/op.sp | I1, I5, IL, Vds - Vdsat margins, power-down current and levels |
 | devices | benches/devices.sp | 4kTR check of a lone rsil and rppd, choke Q, fixture resistor noise temperature, gamma of M1, M3 and M5 |
 | noise_breakdown | benches/noise_breakdown.sp | the noise bench with the output noise of every device written out (`make breakdown`) |
+| bleeder_bias | benches/bleeder_bias.sp | gm/Id, Vsg and Vsd of M5, VBP, the load resistance, and the choke and replica source resistances (`make sweep`) |
+| bleeder_sizing | benches/bleeder_sizing.sp | drain current of twelve 2 um PMOS fingers against Vsg at four lengths, for sizing the bleeder (`make sweep`) |
 
 The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins. The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
 
@@ -108,6 +110,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | `make test` | runs the measurement tests only |
 | `make crossings` | runs the op, ac, noise and sparam benches at the corner crossings and records them in runs/crossings.txt |
 | `make breakdown` | splits F - 1 at the pins by block at tt and fast_hot and records it in runs/noise_breakdown.txt |
+| `make sweep` | runs about forty bleeder and load variants, on copies of the blocks under build/sweep, and records them with the chosen point in runs/sweep.txt |
 
 `bash .ci/run` installs the packages, runs `make check`, and prints signoff/pending and its own run time.
 
