@@ -19,12 +19,13 @@ BLOCKS = ["lna_input_pair", "lna_cascode", "lna_bleeder", "lna_load", "lna_bias"
 WORKERS = 3
 
 I1 = 1.445e-3
-LOAD_DROP = 0.35
+# the load drop at tt that leaves m3 about 90 mV at the headroom crossing
+LOAD_DROP = 0.325
 # near the present sink current, which keeps xmnb and xmnbm in weak inversion
 REPLICA_CURRENT = 45e-6
 PRESENT_SHARE = 0.35
 PRESENT_GM_OVER_ID = 3.7
-PRESENT_LOAD_LENGTH = 122.0
+PRESENT_LOAD_LENGTH = 104.0
 LENGTHS = {0.5: "i(vdrain050)", 0.8: "i(vdrain080)", 1.2: "i(vdrain120)", 2.0: "i(vdrain200)"}
 
 # rsil at w=2u: 7 ohm/sq over an electrical width of 2.02 um, plus 4.5 ohm
@@ -209,9 +210,17 @@ def device_lines(point, sizes):
                         sizes["mirror_finger_width"], 4, 1.0),
         "xmp5rep": device("xmp5rep", "vbp", "vbp", "vdd", "vdd", "sg13_lv_pmos",
                           finger_width, sizes["replica_fingers"], length),
+        "xprobe_m5": probe("m5", "sg13_lv_pmos", finger_width, fingers, length),
+        "xprobe_m5_replica": probe("m5_replica", "sg13_lv_pmos", finger_width,
+                                   sizes["replica_fingers"], length),
         "xrl1": f"xrl1 vdd outp vss rsil w=2u l={number(sizes['load_length'])}u",
         "xrl2": f"xrl2 vdd outn vss rsil w=2u l={number(sizes['load_length'])}u",
     }
+
+
+def probe(name, model, finger_width, fingers, length):
+    terminals = " ".join(f"{name}_{part}" for part in ("d", "g", "s", "b"))
+    return device(f"xprobe_{name}", *terminals.split(), model, finger_width, fingers, length)
 
 
 def replace_instance(text, line):
@@ -234,8 +243,10 @@ def write_variant(folder, point, sizes):
         "lna_bias.spice": ["xmpbm", "xmp5rep"],
         "lna_load.spice": ["xrl1", "xrl2"],
     }
+    # the op bench's copies of m5 and its replica follow the variant
+    edits["op.sp"] = ["xprobe_m5", "xprobe_m5_replica"]
     for name, instances in edits.items():
-        path = folder / "circuits" / name
+        path = folder / ("benches" if name.endswith(".sp") else "circuits") / name
         text = path.read_text()
         for instance in instances:
             text = replace_instance(text, lines[instance])
@@ -249,7 +260,8 @@ def write_variant(folder, point, sizes):
         raise RuntimeError("choke_inductance not found once")
     choke.write_text(text)
 
-    crossings = tomllib.loads((ROOT / "runs" / "crossings.toml").read_text())["corner"]
+    crossings = [corner for source in ("signoff/lna.toml", "runs/crossings.toml")
+                 for corner in tomllib.loads((ROOT / source).read_text())["corner"]]
     relative = folder.relative_to(ROOT)
     config = ['include = "signoff/lna.limits.toml"', 'name = "lna-sweep"', ""]
     for block in BLOCKS:
