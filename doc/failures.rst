@@ -38,7 +38,28 @@ Cross-coupling slip missed by the gain row
 
 The planted slip that ties one cross-coupling cap to its own side's input lowers the least gain only to 13.5 dB (fast_cold), above the 12 dB limit, so the gain row does not catch it. The design keeps its gain margin. The same slip raises the NF to 5.4 dB at slow_hot, so it is planted a second time against the noise row, which catches it. The gain entry stays as a listed miss.
 
+
 Cascode out of saturation at a corner crossing
 ----------------------------------------------
 
-With fast transistors, wcs passives, 85 C and 1.14 V, the loads are 35% above typical while I1 is 1.56 mA, the outputs sit at 0.56 V and M3 is 58 mV below saturation. Lowering VCAS moves the shortfall to M1 at slow_hot, and smaller loads cost NF at fast_hot, so neither trim fixes it alone. Tracking the load drop in the cascode bias or setting the output level by feedback is needed. The case stays in signoff/pending until then.
+With fast transistors, wcs passives, 85 C and 1.14 V, the loads are 35% above typical while I1 is 1.56 mA, the outputs sat at 0.56 V and M3 was 58 mV below saturation (``make crossings`` on the first cut). Lowering VCAS moved the shortfall to M1 at slow_hot, and smaller loads cost NF at fast_hot, so neither trim fixed it alone. VCAS now comes from a diode of M3's type on a small rppd, so that XP no longer follows VDD and Vgs3, and the load drop at tt is 0.32 V instead of 0.40 V. The crossing is a corner of signoff/lna.toml.
+
+Tone window on a moving bias
+----------------------------
+
+The tran bench fitted the tone from 200 ns, but the supply current was still rising there (3.15 mA against 3.30 mA at the operating point), because the 20 kohm gate feeds charge the 1.5 pF and 1 pF coupling caps with time constants near 30 ns and the bias takes 50 ns to start. The blocking caps were also preset to the choke drop of the typical I1 at every corner, which left the pins a few mV off at the other corners for the 20 us that 1 uF takes to settle. The window now opens where the supply current has settled within 1% of the enabled operating point.
+
+Simulator stop with preset blocking caps
+----------------------------------------
+
+With the diode stack in the bias, the tran run stopped with "timestep too small" at slow_cold and at the headroom crossing within the first nanoseconds. The .ic that preset the pins to the choke drop while EN was still low forced a choke current that the disabled core could not carry, and the step went through the ideal balun. The tran bench now uses 100 pF blocking caps without .ic, which charge within the turn-on.
+
+Cascode feed in triode
+----------------------
+
+The first version of the diode stack was fed from a 20 um PMOS mirror output that ran in triode at tt and at six of eight corners and crossings, so the feed current fell to 72 uA and XP followed VDD. The mirror is now four times wider. At 1.14 V with slow devices the feed is still in triode, because VCAS must sit within 0.15 V of VDD there, and its effect is held by the M1 and M3 headroom rows.
+
+Noise margin lost to the load drop
+----------------------------------
+
+Cutting the loads from 430 to 365 ohm for the headroom crossing raised the load's part of F - 1 and put the worst NF at 3.88 dB (fast_hot_low, ``signoff sim`` of the noise bench on the schematic with 72 um input devices). Widening the input pair to 108 um at the same current raised gm1 and lowered its Vdsat, which brought the worst NF to 3.79 dB (fast_hot) and gave M1 more room. The band's worst point moved from 0.9 GHz to 2.7 GHz, where the larger drain capacitance at XP lets more cascode noise through.

@@ -36,8 +36,9 @@ RSIL_HEADS = 4.5
 
 NF_LIMIT = 4.0
 NEAR_EQUAL_DB = 0.03
-MARGIN_MIN = 50.0
-MARGIN_PREFERRED = 60.0
+# 10 mV over the headroom rows' 50 mV is kept for the extracted wiring
+MARGIN_MIN = 60.0
+MARGIN_PREFERRED = 70.0
 GAIN_MIN = 15.0
 
 MARGINS = [
