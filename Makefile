@@ -2,7 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran bleeder op devices
 CROSSINGS := fast_wcs_hot_low,fast_hot_low,slow_bcs_cold_high
 
-.PHONY: all check test signoff crossings clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all check test signoff crossings clean layout layout-png
 
 all:
 	mkdir -p build
@@ -12,7 +15,14 @@ all:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -18,14 +18,16 @@ xmpref pg pg vdd vdd sg13_lv_pmos w=10u l=1u ng=5 as=2.2p ad=2.2p ps=14.2u pd=14
 xmprep vbn pg vdd vdd sg13_lv_pmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * m1 replica at 1/20 width. its source resistor is twenty choke resistances,
-* so vbn carries the choke's dc drop; 17.5 ohm heads at each end of the rppd bar
+* so vbn carries the choke's dc drop; 17.5 ohm heads at each end of the rppd bar.
+* l is 2 um * (20 * 33.93 ohm - 35 ohm) / 260 ohm per square, for 27 nH at q = 10
+* and 2 GHz, written as a number because lvs reads no parameter of the choke
 xmrep1 vbn vbn source1 vss sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
-xrs1 source1 vss vss rppd w=2u l={2e-6 * (20 * choke_resistance - 35) / 260}
+xrs1 source1 vss vss rppd w=2u l=4.95u
 
 * second m1 replica, so that i5 tracks i1. its drain sits at a pmos diode,
 * which matches the first replica's vds and keeps it clear of vbp
 xmrep2 bleed vbn source2 vss sg13_lv_nmos w=3.6u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
-xrs2 source2 vss vss rppd w=2u l={2e-6 * (20 * choke_resistance - 35) / 260}
+xrs2 source2 vss vss rppd w=2u l=4.95u
 
 * replica current, 4/7 of it, turned into a sink for the m5 replica
 xmpb bleed bleed vdd vdd sg13_lv_pmos w=14u l=1u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u

@@ -16,8 +16,4 @@ xcb2 g6 bln cap_cmim w=25.8u l=25.8u
 xrg1 g5 vbp vdd rppd w=0.5u l=38u
 xrg2 g6 vbp vdd rppd w=0.5u l=38u
 
-* wire load estimates
-cwire1 g5 vdd 15f
-cwire2 g6 vdd 15f
-
 .ends lna_bleeder

@@ -6,8 +6,4 @@
 xm3 outp vcas xp vss sg13_lv_nmos w=50u l=0.13u ng=25 as=10.44p ad=10.44p ps=64.26u pd=64.26u
 xm4 outn vcas xn vss sg13_lv_nmos w=50u l=0.13u ng=25 as=10.44p ad=10.44p ps=64.26u pd=64.26u
 
-* wire load estimates
-cwire1 xp vss 20f
-cwire2 xn vss 20f
-
 .ends lna_cascode

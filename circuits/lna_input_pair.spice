@@ -14,10 +14,4 @@ xcc2 gn inp cap_cmim w=31.6u l=31.6u
 xrg1 gp vbn vss rppd w=0.5u l=38u
 xrg2 gn vbn vss rppd w=0.5u l=38u
 
-* wire load estimates
-cwire1 inp vss 40f
-cwire2 inn vss 40f
-cwire3 gp vss 15f
-cwire4 gn vss 15f
-
 .ends lna_input_pair

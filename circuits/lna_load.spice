@@ -6,8 +6,4 @@
 xrl1 vdd outp vss rsil w=2u l=122u
 xrl2 vdd outn vss rsil w=2u l=122u
 
-* wire load estimates
-cwire1 outp vss 15f
-cwire2 outn vss 15f
-
 .ends lna_load
