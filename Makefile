@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all check test signoff crossings clean layout layout-png
 
-all:
+all: layout
 	mkdir -p build
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/typical > build/typical.log
 	cat build/typical/spec/table.md
@@ -17,6 +17,7 @@ test:
 
 layout:
 	mkdir -p build/gds
+	rm -f build/gds/lna_core.gds
 	$(KLAYOUT) -r layout/lna_core.py
 
 layout-png: layout
@@ -31,7 +32,7 @@ signoff: layout
 check: test signoff
 
 # a missed row makes signoff exit 1; the crossings are recorded, misses too
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim runs/crossings.toml op ac noise sparam --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
 	test $$? -le 1

@@ -59,6 +59,7 @@ NARROW = 0.6
 TRACK_SPACE = 0.6
 PIN = 0.5
 RF_PIN = 0.8
+FEEDTHROUGH = 1.4
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -126,8 +127,7 @@ def shapes_of(cell, name):
 class Part:
     """a wrapper cell with its pins (terminal -> (x, y)) on metal3"""
 
-    def __init__(self, name, cell, pins, nets, width=PIN):
-        self.name = name
+    def __init__(self, cell, pins, nets, width=PIN):
         self.cell = cell
         self.pins = pins
         self.nets = nets
@@ -137,7 +137,7 @@ class Part:
 
     def mirror(self):
         """the same cell for the other half, with the other side's nets"""
-        twin = Part(self.name, self.cell, self.pins, {key: MIRROR.get(net, net) for key, net in self.nets.items()}, self.width)
+        twin = Part(self.cell, self.pins, {key: MIRROR.get(net, net) for key, net in self.nets.items()}, self.width)
         self.twin = twin
         return twin
 
@@ -192,7 +192,7 @@ def mos(name, model, w, l, ng, nets, rf=False):
         stack(cell, pin_x - width / 2, y1, pin_x + width / 2, y2, "m2", "m3")
     pins = {"d": (drain_x, (bars["d"][0] + bars["d"][1]) / 2), "g": (gate_x, -0.385),
             "s": (source_x, (bars["s"][0] + bars["s"][1]) / 2)}
-    return Part(name, cell, pins, dict(zip("dgs", nets)), width)
+    return Part(cell, pins, dict(zip("dgs", nets)), width)
 
 
 # resistor wrapper, bar along x, pins at both heads
@@ -214,7 +214,7 @@ def resistor(name, model, w, l, nets, rf=False):
         y1, y2 = head.center().y - 0.25, head.center().y + 0.25
         stack(cell, x - width / 2, y1, x + width / 2, y2, "m1", "m3")
         pins[terminal] = (x, head.center().y)
-    return Part(name, cell, pins, dict(zip("ab", nets)), width)
+    return Part(cell, pins, dict(zip("ab", nets)), width)
 
 
 def mos_part(name, model, size, nets, rf=False):
@@ -224,8 +224,7 @@ def mos_part(name, model, size, nets, rf=False):
 # placement helpers
 
 def transformed(part, trans):
-    pins = {terminal: trans * pya.DPoint(*point) for terminal, point in part.pins.items()}
-    return pins
+    return {terminal: trans * pya.DPoint(*point) for terminal, point in part.pins.items()}
 
 
 class Row:
@@ -329,27 +328,14 @@ def wire(channel, net, x, y, width):
 
 def place_row(row, edge, channel):
     """places a row against edge, the side that faces its channel"""
-    placed = []
     for part, x, mirror in row.items:
-        if row.facing == "down":
-            turn = pya.DTrans.M90 if mirror else pya.DTrans.R0
-        else:
-            turn = pya.DTrans.R180 if mirror else pya.DTrans.M0
+        turn = row.turn(mirror)
         box = part.box.transformed(turn)
         shift = edge - box.bottom if row.facing == "down" else edge - box.top
         trans = pya.DTrans(pya.DVector(x - box.left, shift)) * turn
         top.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
         for terminal, point in transformed(part, trans).items():
             drop(channel, part.nets[terminal], point.x, point.y, part.width)
-        placed.append(part.box.transformed(trans))
-    return placed
-
-
-def extent(boxes):
-    box = pya.DBox()
-    for item in boxes:
-        box += item
-    return box
 
 
 def tap_strip(kind, x1, x2, y, net, channel, pin_xs):
@@ -410,24 +396,15 @@ def label(name, net, x, y):
     top.shapes(text_layer[name]).insert(pya.DText(net, x, y))
 
 
-
-
 # parts
 
 def pair_units():
     units = PAIR["ng"] // PAIR["unit_fingers"]
     size = dict(w=PAIR["w"] / units, l=PAIR["l"], ng=PAIR["unit_fingers"])
-    # left half order; ABBA keeps the centroids of m1 and m2 within a few nm of the axis
-    pattern = ("ABBA" * units)[:units]
-    parts = []
-    for index, side in enumerate(pattern):
-        nets = ("xp", "gp", "inp") if side == "A" else ("xn", "gn", "inn")
-        part = mos_part(f"pair_{index}", "nmos", size, nets, rf=True)
-        part.mirror()
-        parts.append(part)
+    first = mos_part("pair_unit", "nmos", size, ("xp", "gp", "inp"), rf=True)
+    second = Part(first.cell, first.pins, dict(d="xn", g="gn", s="inn"), first.width)
     dummy = mos_part("pair_dummy", "nmos", size, ("vss", "vss", "vss"))
-    dummy.mirror()
-    return parts, dummy
+    return [first if side == "A" else second for side in ("ABBA" * units)[:2 * units]], dummy
 
 
 def bias_parts():
@@ -453,14 +430,20 @@ end = max(end, fill(bias_bottom, bias_pmos, 0.0, taken))
 for row in (bias_top, bias_bottom):
     row.shift(-end / 2)
 
+# m1 and m2 in abba order across the row, so both centroids sit on the axis
 units, dummy = pair_units()
 pair_feed = resistor("xrg1", "rppd", PAIR_GATE_FEED["w"], PAIR_GATE_FEED["l"], ("vbn", "gp"))
 pair_feed.mirror()
+dummy.twin = dummy
 pair = Row("up")
-fill(pair, list(reversed(units)) + [dummy, pair_feed], -2.5, leftwards=True, gap=0.6)
-mirrored(pair)
+half = len(units) // 2
+fill(pair, list(reversed(units[:half])) + [dummy, pair_feed], -2.5, leftwards=True, gap=0.6)
+pitch = pair.width(units[0]) + 0.6
+for index, part in enumerate(units[half:]):
+    pair.add(part, 2.5 + index * pitch, True)
+for part, x, _ in pair.items[half:half + 2]:
+    pair.add(part.twin, -(x + pair.width(part)), True)
 
-FEEDTHROUGH = 1.4
 cascode = mos_part("xm3", "nmos", CASCODE, ("outp", "vcas", "xp"), rf=True)
 cascode.mirror()
 load = resistor("xrl1", "rsil", LOAD["w"], LOAD["l"], ("vdd", "outp"), rf=True)
@@ -538,8 +521,9 @@ pair_channel.place(ring_top + 1.0)
 place_row(pair, pair_edge, pair_channel)
 
 # cascodes and loads
+# the taps of these two rows reach vss and vdd from opposite sides, past no pin of the other row
 y = pair_channel.top + 1.0
-left, right = span(lower, upper)
+left, right = row_span(lower)
 y = tap_strip("ptap1", left - 3.0, right + 3.0, y, "vss", upper_channel, [left - 2.0, right + 2.0]) + 1.0
 lower_edge = y + height(lower)
 upper_channel.place(lower_edge + 1.0)
@@ -548,6 +532,7 @@ place_row(lower, lower_edge, upper_channel)
 # bleeders in their well
 y = upper_channel.top + 1.0
 place_row(upper, y, upper_channel)
+left, right = row_span(upper)
 y = y + height(upper) + 1.0
 well_top = tap_strip("ntap1", left - 4.5, right + 4.5, y, "vdd", upper_channel, [left - 3.5, right + 3.5])
 rect(top, "nwell", left - 3.5, upper_channel.top + 0.4, right + 3.5, well_top + 0.5)
@@ -572,13 +557,13 @@ for name, size, nets in bias_caps:
 
 # supplies and bias up the left side
 x = min(box.left for box in plates) - 4.0
-for net, lower_channel, upper_channel_ in (("vss", bias_channel, pair_channel), ("vbn", bias_channel, pair_channel)):
-    riser(net, x, lower_channel, upper_channel_)
-    x -= 1.5
-riser("vss", x + 3.0, pair_channel, upper_channel)
-for net in ("vdd", "vcas", "vbp"):
-    riser(net, x, bias_channel, upper_channel, WIDE if net == "vdd" else PIN)
-    x -= 3.0
+for net, lower_channel, higher_channel, width in (
+        ("vss", bias_channel, pair_channel, PIN), ("vss", pair_channel, upper_channel, PIN),
+        ("vbn", bias_channel, pair_channel, PIN), ("vcas", bias_channel, upper_channel, PIN),
+        ("vbp", bias_channel, upper_channel, PIN), ("vdd", bias_channel, upper_channel, WIDE)):
+    if net != "vss" or lower_channel is bias_channel:
+        x -= 1.5 + width / 2
+    riser(net, x, lower_channel, higher_channel, width)
 
 for item in drops:
     wire(*item)
@@ -586,14 +571,15 @@ for channel in (bias_channel, pair_channel, upper_channel):
     channel.draw()
 
 # labels on the tracks
-named = {}
+named = set()
 for channel in (upper_channel, pair_channel, bias_channel):
     for net, (y1, y2) in channel.y.items():
         if net in named or not channel.reach[net]:
             continue
-        text = INNER.get(net, net)
-        x1 = min(channel.reach[net])
-        label("m4", text, x1 + 0.2, (y1 + y2) / 2)
-        named[net] = text
+        label("m4", INNER.get(net, net), min(channel.reach[net]) + 0.2, (y1 + y2) / 2)
+        named.add(net)
+missing = set(PORTS) - named
+if missing:
+    raise SystemExit(f"unlabelled ports: {sorted(missing)}")
 
 layout.write(os.environ.get("GDS", "build/gds/lna_core.gds"))
