@@ -4,7 +4,7 @@ import pya
 
 # device sizes, um (must follow circuits/)
 
-PAIR = dict(w=72, l=0.13, ng=36, unit_fingers=2)
+PAIR = dict(w=72, l=0.13, ng=36, unit_fingers=6)
 CASCODE = dict(w=50, l=0.13, ng=25)
 BLEEDER = dict(w=24, l=0.5, ng=12)
 CROSS_CAP = dict(w=31.6, l=31.6)
@@ -541,15 +541,15 @@ rect(top, "nwell", left - 3.5, upper_channel.top + 0.4, right + 3.5, well_top + 
 for net, x in (("xp", -FEEDTHROUGH), ("xn", FEEDTHROUGH)):
     riser(net, x, pair_channel, upper_channel, RF_PIN)
 
-# caps over the channels
+# caps over the channels; the cross-coupling caps stay clear of the bleeder caps whatever their sizes
 plates = []
-x = ring_left - 5.0 - CROSS_CAP["w"] - 0.6
-plates.append(capacitor("xcc1", CROSS_CAP, ("gp", "inn"), pair_channel, x))
-plates.append(capacitor("xcc2", CROSS_CAP, ("gn", "inp"), pair_channel, -x, mirror=True))
 left, right = row_span(upper)
 x = left - 5.0 - BLEEDER_CAP["w"] - 0.6
 plates.append(capacitor("xcb1", BLEEDER_CAP, ("g5", "blp"), upper_channel, x))
 plates.append(capacitor("xcb2", BLEEDER_CAP, ("g6", "bln"), upper_channel, -x, mirror=True))
+x = min(ring_left - 5.0, plates[0].left - 8.0) - CROSS_CAP["w"] - 0.6
+plates.append(capacitor("xcc1", CROSS_CAP, ("gp", "inn"), pair_channel, x))
+plates.append(capacitor("xcc2", CROSS_CAP, ("gn", "inp"), pair_channel, -x, mirror=True))
 x = min(row_span(bias_top)[0], row_span(bias_bottom)[0]) + 2.0
 for name, size, nets in bias_caps:
     plates.append(capacitor(name, size, nets, bias_channel, x))
