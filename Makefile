@@ -2,9 +2,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise sparam tran bleeder op devices
 CROSSINGS := fast_wcs_hot_low,fast_hot_low,slow_bcs_cold_high
 
-.PHONY: all check test signoff crossings breakdown sweep clean
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-all:
+.PHONY: all check test signoff crossings breakdown sweep clean layout layout-png
+
+all: layout
 	mkdir -p build
 	signoff sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 --out build/typical > build/typical.log
 	cat build/typical/spec/table.md
@@ -12,7 +15,15 @@ all:
 test:
 	python3 -m pytest -q tests
 
-signoff:
+layout:
+	mkdir -p build/gds
+	rm -f build/gds/lna_core.gds
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -21,7 +32,7 @@ signoff:
 check: test signoff
 
 # a missed row makes signoff exit 1; the crossings are recorded, misses too
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim runs/crossings.toml op ac noise sparam --corner $(CROSSINGS) --samples 0 --out build/crossings > build/crossings.log; \
 	test $$? -le 1
