@@ -31,15 +31,15 @@ xrs1 source1 vss vss rppd w=2u l=4.95u
 xmrep2 bleed vbn source2 vss sg13_lv_nmos w=5.4u l=0.13u ng=2 as=1.836p ad=1.026p ps=12.16u pd=6.16u
 xrs2 source2 vss vss rppd w=2u l=4.95u
 
-* replica current, 4/7 of it, turned into a sink for the m5 replica
+* replica current, 9/16 of it, turned into a sink for the m5 replica
 xmpb bleed bleed vdd vdd sg13_lv_pmos w=14u l=1u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
-xmpbm nb bleed vdd vdd sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xmpbm nb bleed vdd vdd sg13_lv_pmos w=7.88u l=1u ng=4 as=2.088p ad=1.497p ps=13.94u pd=9.4u
 xmnb nb nb vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 * weak inversion, so that it still works with vbp near 0.2 V
 xmnbm vbp nb vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
 
-* m5 replica at 1/12 width
-xmp5rep vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* m5 replica, one finger of m5
+xmp5rep vbp vbp vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 * cascode gate from a diode at five times the current density of m3 on
 * 130 mV of rppd, so that xp sits near 0.35 V whatever the process.

@@ -2,11 +2,11 @@
 
 .subckt lna_bleeder xp xn blp bln vbp vdd
 
-* 0.5 mA each at gm/id near 3.7. long and narrow for less noise per mA
+* 0.36 mA each, a quarter of i1, at gm/id near 3.7. long and narrow for less noise per mA
 * and less capacitance on xp; source degeneration would cost the headroom
 * that the bias sink under vbp needs
-xm5 xp g5 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-xm6 xn g6 vdd vdd sg13_lv_pmos w=24u l=0.5u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
+xm5 xp g5 vdd vdd sg13_lv_pmos w=16.8u l=0.5u ng=8 as=3.822p ad=3.192p ps=24.64u pd=19.84u
+xm6 xn g6 vdd vdd sg13_lv_pmos w=16.8u l=0.5u ng=8 as=3.822p ad=3.192p ps=24.64u pd=19.84u
 
 * 1 pF gate coupling against about 0.15 pF of gate
 xcb1 g5 blp cap_cmim w=25.8u l=25.8u

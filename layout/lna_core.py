@@ -4,26 +4,27 @@ import pya
 
 # device sizes, um (must follow circuits/)
 
-PAIR = dict(w=72, l=0.13, ng=36, unit_fingers=6)
+PAIR = dict(w=108, l=0.13, ng=48, unit_fingers=6)
 CASCODE = dict(w=50, l=0.13, ng=25)
-BLEEDER = dict(w=24, l=0.5, ng=12)
+BLEEDER = dict(w=16.8, l=0.5, ng=8)
 CROSS_CAP = dict(w=31.6, l=31.6)
 BLEEDER_CAP = dict(w=25.8, l=25.8)
 PAIR_GATE_FEED = dict(w=0.5, l=38)
 BLEEDER_GATE_FEED = dict(w=0.5, l=38)
-LOAD = dict(w=2, l=122)
-M5_REPLICA = dict(w=2, l=0.5, ng=1)
+LOAD = dict(w=2, l=87.7)
+M5_REPLICA = dict(w=2.1, l=0.5, ng=1)
 
 # bias devices: name, model, size, nets (mos: d g s; resistor: a b; cap: top bottom)
 BIAS = [
     ("xclamp", "nmos", dict(w=2, l=0.13, ng=1), ("iref", "enb", "vss")),
     ("xmref", "nmos", dict(w=4, l=1, ng=2), ("iref", "iref", "vss")),
     ("xmnp", "nmos", dict(w=4, l=1, ng=2), ("pg", "iref", "vss")),
-    ("xmncas", "nmos", dict(w=2, l=1, ng=1), ("vcas", "iref", "vss")),
-    ("xrcas", "rppd", dict(w=0.5, l=9), ("vdd", "vcas")),
+    ("xmcb", "nmos", dict(w=1, l=0.13, ng=1), ("vcas", "vcas", "ycas")),
+    ("xrcb", "rppd", dict(w=2, l=9.5), ("ycas", "ysw")),
+    ("xscb", "nmos", dict(w=4, l=0.13, ng=2), ("ysw", "en", "vss")),
     ("xrs1", "rppd", dict(w=2, l=4.95), ("source1", "vss")),
-    ("xmrep1", "nmos", dict(w=3.6, l=0.13, ng=2), ("vbn", "vbn", "source1")),
-    ("xmrep2", "nmos", dict(w=3.6, l=0.13, ng=2), ("bleed", "vbn", "source2")),
+    ("xmrep1", "nmos", dict(w=5.4, l=0.13, ng=2), ("vbn", "vbn", "source1")),
+    ("xmrep2", "nmos", dict(w=5.4, l=0.13, ng=2), ("bleed", "vbn", "source2")),
     ("xrs2", "rppd", dict(w=2, l=4.95), ("source2", "vss")),
     ("xsvbn", "nmos", dict(w=1, l=0.13, ng=1), ("vbn", "enb", "vss")),
     ("xmnb", "nmos", dict(w=40, l=1, ng=20), ("nb", "nb", "vss")),
@@ -32,10 +33,11 @@ BIAS = [
     ("xinvn", "nmos", dict(w=1, l=0.13, ng=1), ("enb", "en", "vss")),
     ("xinvp", "pmos", dict(w=2, l=0.13, ng=1), ("enb", "en", "vdd")),
     ("xspg", "pmos", dict(w=2, l=0.13, ng=1), ("pg", "en", "vdd")),
-    ("xmpref", "pmos", dict(w=10, l=1, ng=5), ("pg", "pg", "vdd")),
-    ("xmprep", "pmos", dict(w=16, l=1, ng=8), ("vbn", "pg", "vdd")),
+    ("xmpref", "pmos", dict(w=40, l=1, ng=20), ("pg", "pg", "vdd")),
+    ("xmprep", "pmos", dict(w=66, l=1, ng=24), ("vbn", "pg", "vdd")),
+    ("xmpcas", "pmos", dict(w=80, l=1, ng=40), ("vcas", "pg", "vdd")),
     ("xmpb", "pmos", dict(w=14, l=1, ng=7), ("bleed", "bleed", "vdd")),
-    ("xmpbm", "pmos", dict(w=8, l=1, ng=4), ("nb", "bleed", "vdd")),
+    ("xmpbm", "pmos", dict(w=7.88, l=1, ng=4), ("nb", "bleed", "vdd")),
     ("xsbleed", "pmos", dict(w=2, l=0.13, ng=1), ("bleed", "en", "vdd")),
     ("xsvbp", "pmos", dict(w=2, l=0.13, ng=1), ("vbp", "en", "vdd")),
     ("xsvcas", "pmos", dict(w=2, l=0.13, ng=1), ("vcas", "en", "vdd")),
@@ -47,7 +49,8 @@ BIAS = [
 # labels of inner nets, as the extracted netlist names them
 INNER = {"gp": "xpair.gp", "gn": "xpair.gn", "g5": "xbleeder.g5", "g6": "xbleeder.g6",
          "source1": "xbias.source1", "source2": "xbias.source2", "bleed": "xbias.bleed",
-         "nb": "xbias.nb", "pg": "xbias.pg", "enb": "xbias.enb"}
+         "nb": "xbias.nb", "pg": "xbias.pg", "enb": "xbias.enb",
+         "ycas": "xbias.ycas"}
 PORTS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "vss"]
 MIRROR = {"inp": "inn", "xp": "xn", "gp": "gn", "g5": "g6", "outp": "outn", "blp": "bln"}
 MIRROR.update({value: key for key, value in MIRROR.items()})
@@ -88,8 +91,8 @@ def via_array(cell, name, x1, y1, x2, y2, size=0.19, space=0.29, margin=0.05, si
     side = margin if side is None else side
     columns = max(1, int((x2 - x1 - 2 * side + space) / (size + space) + 1e-6))
     rows = max(1, int((y2 - y1 - 2 * margin + space) / (size + space) + 1e-6))
-    x0 = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    y0 = (y1 + y2 - rows * size - (rows - 1) * space) / 2
+    x0 = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    y0 = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
     for column in range(columns):
         for row in range(rows):
             x = x0 + column * (size + space)
@@ -472,7 +475,7 @@ def tracks(nets):
     return [(net, widths.get(net, NARROW)) for net in nets]
 
 
-bias_channel = Channel("bias", tracks(["vdd", "en", "enb", "pg", "bleed", "nb", "vbp", "vcas", "vbn", "source1", "source2", "iref", "vss"]))
+bias_channel = Channel("bias", tracks(["vdd", "en", "enb", "pg", "bleed", "nb", "vbp", "vcas", "ycas", "ysw", "vbn", "source1", "source2", "iref", "vss"]))
 pair_channel = Channel("pair", tracks(["xp", "xn", "gp", "gn", "inp", "inn", "vbn", "vss"]))
 upper_channel = Channel("upper", tracks(["g5", "g6", "vbp", "vdd", "xp", "xn", "outp", "outn", "vcas", "vss", "blp", "bln"]))
 

@@ -33,9 +33,12 @@ def logical_lines(path):
 
 
 def read_netlist(paths):
-    """Subcircuits as {name: (ports, {instance: (nets, model, parameters)})}, and top-level instances."""
+    """Subcircuits as {name: (ports, {instance: (nets, model, parameters)})}, top-level
+    instances, and top-level voltage sources as {name: (node, value)}, where an alter
+    of the source's dc replaces its value."""
     subcircuits = {}
     top = {}
+    sources = {}
     current = None
     for path in paths:
         for line in logical_lines(path):
@@ -51,7 +54,11 @@ def read_netlist(paths):
                 nets = [field for field in fields[1:] if "=" not in field]
                 parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
                 (top if current is None else current)[fields[0]] = (nets[:-1], nets[-1], parameters)
-    return subcircuits, top
+            elif keyword.startswith("v") and current is None:
+                sources[fields[0]] = (fields[1], "0")
+            elif keyword == "alter" and fields[2] == "dc":
+                sources[fields[1]] = (sources[fields[1]][0], " ".join(fields[4:]))
+    return subcircuits, top, sources
 
 
 def bench_net(subcircuits, bench_top, device_block, local):
@@ -59,31 +66,37 @@ def bench_net(subcircuits, bench_top, device_block, local):
     _, core = subcircuits["lna_core"]
     block_instance = next(name for name, (_, model, _) in core.items() if model == device_block)
     block_ports = subcircuits[device_block][0]
-    core_net = core[block_instance][0][block_ports.index(local)] if local in block_ports else None
-    if core_net is None:
-        return f"xdut.xcore.{block_instance}.{local}"
+    if local not in block_ports:
+        return f"xcore.{block_instance}.{local}"
 
+    core_net = core[block_instance][0][block_ports.index(local)]
     core_ports = subcircuits["lna_core"][0]
     if core_net not in core_ports:
-        return f"xdut.xcore.{core_net}"
-    _, lna = subcircuits["lna"]
-    lna_net = lna["xcore"][0][core_ports.index(core_net)]
+        return f"xcore.{core_net}"
+    return bench_top["xcore"][0][core_ports.index(core_net)]
+
+
+def test_bench_joins_the_core_as_the_top_does(netlists):
+    subcircuits, bench_top, _ = netlists
     lna_ports = subcircuits["lna"][0]
-    bench_nets = bench_top["xdut"][0]
-    return bench_nets[lna_ports.index(lna_net)] if lna_net in lna_ports else f"xdut.{lna_net}"
+    core_nets, _, _ = subcircuits["lna"][1]["xcore"]
+    bench_nets, model, _ = bench_top["xcore"]
+    assert model == "lna_core"
+    top_of = dict(zip(lna_ports, ["inp", "inn", "outp", "outn", "iref", "en", "vdd", "0"]))
+    assert bench_nets == [top_of[net] for net in core_nets]
 
 
 @pytest.fixture(scope="module")
 def netlists():
     circuits = sorted((ROOT / "circuits").glob("lna*.spice"))
-    subcircuits, _ = read_netlist(circuits)
-    bench_subcircuits, bench_top = read_netlist([ROOT / "benches" / "op.sp"])
-    return subcircuits, bench_subcircuits, bench_top
+    subcircuits, _, _ = read_netlist(circuits)
+    _, bench_top, sources = read_netlist([ROOT / "benches" / "op.sp"])
+    return subcircuits, bench_top, sources
 
 
 @pytest.mark.parametrize("probe", sorted(PROBED))
 def test_probe_copies_its_device(netlists, probe):
-    subcircuits, _, bench_top = netlists
+    subcircuits, bench_top, sources = netlists
     block, instance = PROBED[probe]
     nets, model, parameters = subcircuits[block][1][instance]
     probe_nets, probe_model, probe_parameters = bench_top[f"xprobe_{probe}"]
@@ -91,15 +104,16 @@ def test_probe_copies_its_device(netlists, probe):
     for size in SIZES:
         assert probe_parameters[size] == parameters[size], size
 
-    # the terminal copies must follow the device's own drain, gate, source and bulk
-    terminals, _, _ = bench_top[f"xterminals_{probe}"]
-    expected = [bench_net(subcircuits, bench_top, block, net) for net in nets]
-    assert terminals[:4] == expected
-    assert terminals[4:] == [f"{probe}_{part}" for part in ("d", "g", "s", "b")]
-    assert probe_nets == terminals[4:]
+    # each terminal follows the device's own drain, gate, source and bulk
+    assert probe_nets == [f"{probe}_{part}" for part in "dgsb"]
+    for part, net in zip("dgsb", nets):
+        node, expression = sources[f"v{probe}_{part}"]
+        assert node == f"{probe}_{part}"
+        expected = bench_net(subcircuits, bench_top, block, net)
+        assert expression == ("0" if expected == "0" else f"v({expected})"), part
 
 
 def test_every_probe_is_listed(netlists):
-    _, _, bench_top = netlists
+    _, bench_top, _ = netlists
     probes = {name[len("xprobe_"):] for name in bench_top if name.startswith("xprobe_")}
     assert probes == set(PROBED)
