@@ -31,7 +31,7 @@ set wr_vecnames
 op
 wrdata tran_final.dat i(vvdd) v(inp)
 
-tran 2p 700n 0 2p
+tran 4p 600n 0 4p
 wrdata tran.dat v(outp) v(outn) v(inp) v(inn) v(vdd) i(vvdd) v(en)
 .endc
 

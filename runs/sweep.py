@@ -261,6 +261,15 @@ def write_variant(folder, point, sizes):
         raise RuntimeError("choke_inductance not found once")
     choke.write_text(text)
 
+    # the replica source resistors are drawn as numbers, twenty choke resistances
+    resistance = 2 * np.pi * 2e9 * point["choke"] * 1e-9 / 10
+    length = number(round(2 * (20 * resistance - 35) / 260, 2))
+    bias = folder / "circuits" / "lna_bias.spice"
+    text = bias.read_text()
+    for name, source in (("xrs1", "source1"), ("xrs2", "source2")):
+        text = replace_instance(text, f"{name} {source} vss vss rppd w=2u l={length}u")
+    bias.write_text(text)
+
     crossings = [corner for source in ("signoff/lna.toml", "runs/crossings.toml")
                  for corner in tomllib.loads((ROOT / source).read_text())["corner"]]
     relative = folder.relative_to(ROOT)
@@ -446,7 +455,7 @@ def hypothesis(rows):
 
 def choke_check(rows):
     lines = ["Series resistance of the choke and source resistance of the first M1 replica "
-             "at tt, which both follow choke_inductance:", "",
+             "at tt, which both follow the choke of the point:", "",
              "| choke nH | choke ohm | replica source ohm | ratio |", "|---|---|---|---|"]
     for choke in sorted({row["point"]["choke"] for row in rows}):
         row = next(row for row in rows if row["point"]["choke"] == choke)
