@@ -68,13 +68,13 @@ vreplica_feed_d replica_feed_d 0 0
 vreplica_feed_g replica_feed_g 0 0
 vreplica_feed_s replica_feed_s 0 0
 vreplica_feed_b replica_feed_b 0 0
-xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=66u l=1u ng=24 as=13.36p ad=12.54p ps=81.22u pd=75.12u
+xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=66u l=1u ng=6 as=15.84p ad=12.54p ps=90.88u pd=68.28u
 
 vm5_replica_sink_d m5_replica_sink_d 0 0
 vm5_replica_sink_g m5_replica_sink_g 0 0
 vm5_replica_sink_s m5_replica_sink_s 0 0
 vm5_replica_sink_b m5_replica_sink_b 0 0
-xprobe_m5_replica_sink m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xprobe_m5_replica_sink m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 .control
 op

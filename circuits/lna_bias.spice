@@ -15,9 +15,9 @@ xmnp pg iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4
 * pmos mirror, 1.65 times into the m1 replica, twice into the cascode branch.
 * wide, so that the cascode feed keeps its current down to 1.14 V at tt;
 * at the slow corners it still runs in triode, and vcas then follows vdd
-xmpref pg pg vdd vdd sg13_lv_pmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
-xmprep vbn pg vdd vdd sg13_lv_pmos w=66u l=1u ng=24 as=13.36p ad=12.54p ps=81.22u pd=75.12u
-xmpcas vcas pg vdd vdd sg13_lv_pmos w=80u l=1u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u
+xmpref pg pg vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmprep vbn pg vdd vdd sg13_lv_pmos w=66u l=1u ng=6 as=15.84p ad=12.54p ps=90.88u pd=68.28u
+xmpcas vcas pg vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 * m1 replica at 1/20 width. its source resistor is twenty choke resistances,
 * so vbn carries the choke's dc drop; 17.5 ohm heads at each end of the rppd bar.
@@ -34,9 +34,9 @@ xrs2 source2 vss vss rppd w=2u l=4.95u
 * replica current, 9/16 of it, turned into a sink for the m5 replica
 xmpb bleed bleed vdd vdd sg13_lv_pmos w=14u l=1u ng=7 as=2.96p ad=2.96p ps=18.96u pd=18.96u
 xmpbm nb bleed vdd vdd sg13_lv_pmos w=7.88u l=1u ng=4 as=2.088p ad=1.497p ps=13.94u pd=9.4u
-xmnb nb nb vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xmnb nb nb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * weak inversion, so that it still works with vbp near 0.2 V
-xmnbm vbp nb vss vss sg13_lv_nmos w=40u l=1u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+xmnbm vbp nb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * m5 replica, one finger of m5
 xmp5rep vbp vbp vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
