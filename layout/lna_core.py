@@ -57,7 +57,7 @@ MIRROR.update({value: key for key, value in MIRROR.items()})
 
 # track widths, um
 WIDE = 2.0
-RF = 1.5
+RF = 1.0
 NARROW = 0.6
 TRACK_SPACE = 0.6
 PIN = 0.5
@@ -285,19 +285,24 @@ def mirrored(row):
 
 
 class Channel:
-    """horizontal metal4 tracks, one a net"""
+    """horizontal metal4 tracks, one a net; a track of None is extra space"""
 
-    def __init__(self, name, tracks):
+    def __init__(self, name, tracks, split=()):
         self.name = name
         self.tracks = tracks
-        self.height = sum(width for _, width in tracks) + TRACK_SPACE * (len(tracks) + 1)
-        self.reach = {net: [] for net, _ in tracks}
+        self.split = set(split)
+        count = len([net for net, _ in tracks if net is not None])
+        self.height = sum(width for _, width in tracks) + TRACK_SPACE * (count + 1)
+        self.reach = {net: [] for net, _ in tracks if net is not None}
         self.y = {}
 
     def place(self, bottom):
         self.bottom = bottom
         y = bottom + self.height - TRACK_SPACE
         for net, width in self.tracks:
+            if net is None:
+                y -= width
+                continue
             self.y[net] = (y - width, y)
             y -= width + TRACK_SPACE
         self.top = bottom + self.height
@@ -307,11 +312,11 @@ class Channel:
 
     def draw(self):
         for net, (y1, y2) in self.y.items():
-            if not self.reach[net]:
-                continue
-            x1 = min(self.reach[net]) - 0.3
-            x2 = max(self.reach[net]) + 0.3
-            rect(top, "m4", x1, y1, x2, y2)
+            reach = self.reach[net]
+            groups = [[x for x in reach if x < 0], [x for x in reach if x >= 0]] if net in self.split else [reach]
+            for group in groups:
+                if group:
+                    rect(top, "m4", min(group) - 0.3, y1, max(group) + 0.3, y2)
 
 
 drops = []
@@ -362,12 +367,12 @@ def riser(net, x, lower, upper, width=PIN):
         channel.reach[net] += [x - width / 2, x + width / 2]
 
 
-def capacitor(name, size, nets, channel, x, mirror=False):
+def capacitor(name, size, nets, channel, x, mirror=False, bottom=None):
     """a cmim over a channel; bottom plate and top plate reach their tracks"""
     cell = layout.create_cell(name)
     pcell(cell, "cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"})
     top_net, bottom_net = nets
-    y = channel.bottom + channel.height / 2 - size["l"] / 2
+    y = channel.bottom + channel.height / 2 - size["l"] / 2 if bottom is None else bottom + 0.6
     sign = -1 if mirror else 1
     trans = pya.DTrans(pya.DVector(x, y)) * (pya.DTrans.M90 if mirror else pya.DTrans.R0)
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
@@ -440,11 +445,11 @@ pair_feed.mirror()
 dummy.twin = dummy
 pair = Row("up")
 half = len(units) // 2
-fill(pair, list(reversed(units[:half])) + [dummy, pair_feed], -2.5, leftwards=True, gap=0.6)
+fill(pair, list(reversed(units[:half])) + [dummy], -2.5, leftwards=True, gap=0.6)
 pitch = pair.width(units[0]) + 0.6
 for index, part in enumerate(units[half:]):
     pair.add(part, 2.5 + index * pitch, True)
-for part, x, _ in pair.items[half:half + 2]:
+for part, x, _ in pair.items[half:half + 1]:
     pair.add(part.twin, -(x + pair.width(part)), True)
 
 cascode = mos_part("xm3", "nmos", CASCODE, ("outp", "vcas", "xp"), rf=True)
@@ -469,6 +474,13 @@ mirrored(upper)
 
 # channels
 
+def spaced(tracks, space):
+    result = []
+    for track in tracks:
+        result += [(None, space), track] if result else [track]
+    return result
+
+
 def tracks(nets):
     widths = {"vdd": WIDE, "vss": WIDE}
     widths.update({net: RF for net in ("inp", "inn", "xp", "xn", "outp", "outn")})
@@ -476,7 +488,8 @@ def tracks(nets):
 
 
 bias_channel = Channel("bias", tracks(["vdd", "en", "enb", "pg", "bleed", "nb", "vbp", "vcas", "ycas", "ysw", "vbn", "source1", "source2", "iref", "vss"]))
-pair_channel = Channel("pair", tracks(["xp", "xn", "gp", "gn", "inp", "inn", "vbn", "vss"]))
+pair_channel = Channel("pair", spaced(tracks(["xp", "inp", "gn"]), 1.0) + [(None, 3.0)]
+                       + spaced(tracks(["gp", "inn", "xn"]), 1.0) + tracks(["vbn", "vss"]), split=["vbn", "vss"])
 upper_channel = Channel("upper", tracks(["g5", "g6", "vbp", "vdd", "xp", "xn", "outp", "outn", "vcas", "vss", "blp", "bln"]))
 
 
@@ -507,7 +520,8 @@ place_row(bias_bottom, bias_bottom_edge, bias_channel)
 
 y = bias_channel.top + 1.0
 place_row(bias_top, y, bias_channel)
-y = tap_strip("ptap1", left - 3.0, right + 3.0, y + height(bias_top) + 1.0, "vss", bias_channel, [left - 2.0, right + 2.0])
+bias_tap_bottom = y + height(bias_top) + 1.0
+y = tap_strip("ptap1", left - 3.0, right + 3.0, bias_tap_bottom, "vss", bias_channel, [left - 2.0, right + 2.0])
 
 # pair inside its ring
 y += 3.0
@@ -522,6 +536,16 @@ for x in (ring_left, ring_right - 0.78):
     pcell(top, "ptap1", {"w": "0.78u", "l": f"{snap(y - ring_bottom - 0.78)}u"}, pya.DTrans(pya.DVector(x, ring_bottom + 0.78)))
 pair_channel.place(ring_top + 1.0)
 place_row(pair, pair_edge, pair_channel)
+
+# ring tied down to the bias taps
+for x in (ring_left + 4.0, ring_right - 5.0):
+    rect(top, "m1", x, bias_tap_bottom + 0.2, x + 1.0, ring_bottom + 0.6)
+
+# gate feeds just outside the ring, under the cross-coupling caps
+feeds = Row("up")
+feeds.add(pair_feed, ring_left - 1.0 - feeds.width(pair_feed))
+mirrored(feeds)
+place_row(feeds, pair_edge, pair_channel)
 
 # cascodes and loads
 # the taps of these two rows reach vss and vdd from opposite sides, past no pin of the other row
@@ -544,29 +568,33 @@ rect(top, "nwell", left - 3.5, upper_channel.top + 0.4, right + 3.5, well_top + 
 for net, x in (("xp", -FEEDTHROUGH), ("xn", FEEDTHROUGH)):
     riser(net, x, pair_channel, upper_channel, RF_PIN)
 
-# caps over the channels; the cross-coupling caps stay clear of the bleeder caps whatever their sizes
+# caps over the channels
 plates = []
 left, right = row_span(upper)
 x = left - 5.0 - BLEEDER_CAP["w"] - 0.6
 plates.append(capacitor("xcb1", BLEEDER_CAP, ("g5", "blp"), upper_channel, x))
 plates.append(capacitor("xcb2", BLEEDER_CAP, ("g6", "bln"), upper_channel, -x, mirror=True))
-x = min(ring_left - 5.0, plates[0].left - 8.0) - CROSS_CAP["w"] - 0.6
-plates.append(capacitor("xcc1", CROSS_CAP, ("gp", "inn"), pair_channel, x))
-plates.append(capacitor("xcc2", CROSS_CAP, ("gn", "inp"), pair_channel, -x, mirror=True))
+
+# cross-coupling caps beside the ring, over their own tracks and the gate feeds
+x = ring_left - 2.0 - CROSS_CAP["w"] - 0.6
+y = pair_channel.top - CROSS_CAP["l"] - 1.2
+plates.append(capacitor("xcc1", CROSS_CAP, ("gp", "inn"), pair_channel, x, bottom=y))
+plates.append(capacitor("xcc2", CROSS_CAP, ("gn", "inp"), pair_channel, -x, mirror=True, bottom=y))
 x = min(row_span(bias_top)[0], row_span(bias_bottom)[0]) + 2.0
 for name, size, nets in bias_caps:
     plates.append(capacitor(name, size, nets, bias_channel, x))
     x += size["w"] + 9.0
 
-# supplies and bias up the left side
-x = min(box.left for box in plates) - 4.0
+# supplies and bias up the left side, vbn on both sides
+x = min([box.left for box in plates] + [row_span(feeds)[0], row_span(lower)[0] - 3.0]) - 4.0
 for net, lower_channel, higher_channel, width in (
-        ("vss", bias_channel, pair_channel, PIN), ("vss", pair_channel, upper_channel, PIN),
-        ("vbn", bias_channel, pair_channel, PIN), ("vcas", bias_channel, upper_channel, PIN),
-        ("vbp", bias_channel, upper_channel, PIN), ("vdd", bias_channel, upper_channel, WIDE)):
-    if net != "vss" or lower_channel is bias_channel:
-        x -= 1.5 + width / 2
+        ("vbn", bias_channel, pair_channel, PIN), ("vss", bias_channel, upper_channel, PIN),
+        ("vcas", bias_channel, upper_channel, PIN), ("vbp", bias_channel, upper_channel, PIN),
+        ("vdd", bias_channel, upper_channel, WIDE)):
+    x -= 1.5 + width / 2
     riser(net, x, lower_channel, higher_channel, width)
+    if net == "vbn":
+        riser(net, -x, lower_channel, higher_channel, width)
 
 for item in drops:
     wire(*item)
