@@ -2,7 +2,7 @@
 
 twincross-lna is a differential wideband low-noise amplifier for the 0.7 to 2.7 GHz LTE bands, built as hard IP for the front end of a receiver in IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C and uses sg13_lv devices only.
 
-The input stage is a capacitively cross-coupled common-gate (CCC-CG) pair. Each side also carries a small PMOS current bleeder whose gate is coupled through a cap_cmim to the opposite input, after the wideband LTE LNA of Hidayov et al. ("0.7–2.7 GHz wideband CMOS low-noise amplifier for LTE application", Electronics Letters, 2013, section "Circuit design"). The bleeders take part of the pair's current away from the rsil loads and add transconductance of their own. A plain cascode separates the pair from the loads, and a mirror bias generator with an enable pin sets every current from a 50 uA reference. The source chokes are off-chip coils and sit outside the drawn core.
+The input stage is a capacitively cross-coupled common-gate (CCC-CG) pair. Each side also carries a small PMOS current bleeder whose gate is coupled through a cap_cmim to the opposite input, after the wideband LTE LNA of Hidayov et al. ("0.7–2.7 GHz wideband CMOS low-noise amplifier for LTE application", Electronics Letters, 2013, section "Circuit design"). The bleeders take part of the pair's current away from the rsil loads and add transconductance of their own. A plain cascode separates the pair from the loads. A mirror bias generator with an enable pin sets every current from a 50 uA reference, and takes the cascode gate from a diode of the cascode's own type, so that the node under the cascode holds near 0.35 V at every corner. The source chokes are off-chip coils and sit outside the drawn core.
 
 ```
             VDD ----+-----------+----------- VDD
@@ -30,27 +30,37 @@ The input stage is a capacitively cross-coupled common-gate (CCC-CG) pair. Each 
 | Port | Direction | Function |
 |---|---|---|
 | INP, INN | input | differential RF input, also the sources of M1 and M2; each has a choke to VSS |
-| OUTP, OUTN | output | differential output at the rsil loads, about 0.8 V dc at 1.2 V and 27 C |
+| OUTP, OUTN | output | differential output at the rsil loads, about 0.87 V dc at 1.2 V and 27 C |
 | IREF | input | 50 uA reference current into the pin |
 | EN | input | static CMOS enable, active high |
 | VDD, VSS | supply | 1.14 to 1.26 V |
 
-With EN low, VBN is pulled to VSS, VBP, VCAS and the mirror gates to VDD, and IREF is clamped to VSS, so no node floats and the supply current is leakage only.
+With EN low, VBN is pulled to VSS, VBP, VCAS and the mirror gates to VDD, IREF is clamped to VSS and the cascode-gate diode is switched off at its foot, so the supply current is leakage only.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| Input pair | circuits/lna_input_pair.spice | M1, M2 (72 um / 0.13 um), 1.5 pF cross-coupling caps, 20 kohm rppd gate feeds |
+| Input pair | circuits/lna_input_pair.spice | M1, M2 (108 um / 0.13 um, 48 fingers), 1.5 pF cross-coupling caps, 20 kohm rppd gate feeds |
 | Cascode | circuits/lna_cascode.spice | M3, M4 (50 um / 0.13 um) |
-| Bleeder | circuits/lna_bleeder.spice | M5, M6 (24 um / 0.5 um PMOS), 1 pF gate coupling caps, 20 kohm rppd gate feeds |
-| Load | circuits/lna_load.spice | 430 ohm rsil resistors |
-| Bias | circuits/lna_bias.spice | reference mirrors, two M1 replicas, M5 replica, VCAS branch, decoupling, enable switches |
-| Core | circuits/lna_core.spice | the five blocks above, the part to be drawn |
+| Bleeder | circuits/lna_bleeder.spice | M5, M6 (16.8 um / 0.5 um PMOS), 1 pF gate coupling caps, 20 kohm rppd gate feeds |
+| Load | circuits/lna_load.spice | 310 ohm rsil resistors |
+| Bias | circuits/lna_bias.spice | reference mirrors, two M1 replicas, M5 replica, cascode-gate diode on rppd, decoupling, enable switches |
+| Core | circuits/lna_core.spice | the five blocks above, drawn by layout/lna_core.py |
 | LNA | circuits/lna.spice | the core and the two source chokes |
 | Choke | circuits/lna_choke.spice | 27 nH coil with its series resistance for Q = 10 at 2 GHz |
 
-The choke inductance is one parameter (`choke_inductance`). The coil model and the source resistor of the M1 replica in the bias both read it, so the replica carries the choke's dc drop.
+The choke is one parameter (`choke_inductance`, 27 nH) of the coil model. The source resistors of the two M1 replicas are twenty choke resistances (4.95 um of 2 um rppd), so that VBN carries the choke's dc drop. They are drawn, so a different choke needs their length changed in circuits/lna_bias.spice and in the layout script (`make sweep` does this for its choke variants).
+
+The sizes come from the recorded sweep in runs/sweep.txt (`make sweep`, schematic). It varied the bleeder's share of I1 from 0.25 to 0.75, its gm/Id from 2.5 to 3.7 and its length from 0.5 to 2 um, with the load set for a 0.325 V drop at tt, and the choke from 22 to 33 nH. The point with the widest NF margin at the worst hot corner, among those with every headroom margin at 60 mV or more, has a quarter of I1 in the bleeder at gm/Id 3.7. A larger share raises the NF faster than it raises the bleeder's benefit, a lower gm/Id starves the sink under VBP, and a longer bleeder loads the opposite input through its coupling cap. runs/noise_breakdown.txt splits F - 1 by block at tt and fast_hot (`make breakdown`, schematic).
+
+## Layout
+
+layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. M1 and M2 are interleaved in ABBA order of six-finger units with a dummy unit at each end and a substrate ring. Cc1/Cc2, Cb1/Cb2, M3/M4, M5/M6 and RL1/RL2 are mirrored about the axis of symmetry. Every port and the inner nets that the op bench probes are labelled in the top cell. doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
+
+![drawn core](doc/lna_core_layout.png)
+
+`signoff run signoff/lna_core.toml` checks the core alone: zero errors in the kit's KLayout DRC deck, an LVS match, capacitance-only extraction, and the gain at 1.8 GHz with the off-core chokes (benches/core_gain.sp). Its planted layout slip (tests/faults/cross_cap_own_input_layout.patch) ties one cross-coupling cap to its own input, and LVS catches it.
 
 ## Results
 
@@ -89,23 +99,26 @@ Open items, unmet rows and parts not yet built are listed in signoff/pending, wh
 | ac | benches/ac.sp | gain_min_db, gain at 0.7, 1.8 and 2.7 GHz, output dc level |
 | noise | benches/noise.sp | nf_max_db (0.9 to 2.7 GHz), nf_band_max_db (0.7 to 2.7 GHz), NF at 0.9, 1.8 and 2.7 GHz |
 | sparam | benches/sparam.sp | s11_max_db, k_min, delta_max, output dc level with the ports attached |
-| tran | benches/tran.sp | gain_db of a -40 dBm 1.8 GHz tone after EN rises, supply_mw |
+| tran | benches/tran.sp | turnon_ns from EN at half swing to supply current within 1% of the enabled operating point, then gain_db of a -40 dBm 1.8 GHz tone, supply_mw and supply_error_pct over the settled window |
 | bleeder | benches/bleeder.sp | NF at 2.7 GHz of the product core and of the same core with grounded bleeder coupling caps, both supply currents |
-| op | benches/op.sp | I1, I5, IL, Vds - Vdsat margins, power-down current and levels |
+| op | benches/op.sp | I1, I5, IL, Vds - Vdsat margins, power-down current and levels, read from copies of the core's devices whose terminals follow the labelled nets |
+| core_gain | benches/core_gain.sp | gain of the core alone with the off-core chokes (signoff/lna_core.toml) |
 | devices | benches/devices.sp | 4kTR check of a lone rsil and rppd, choke Q, fixture resistor noise temperature, gamma of M1, M3 and M5 |
 | noise_breakdown | benches/noise_breakdown.sp | the noise bench with the output noise of every device written out (`make breakdown`) |
 | bleeder_bias | benches/bleeder_bias.sp | gm/Id, Vsg and Vsd of M5, VBP, the load resistance, and the choke and replica source resistances (`make sweep`) |
 | bleeder_sizing | benches/bleeder_sizing.sp | drain current of twelve 2 um PMOS fingers against Vsg at four lengths, for sizing the bleeder (`make sweep`) |
 
-The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins. The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
+The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins (100 pF in the tran bench, so that they charge within the turn-on). The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. Only a run whose last line is SIGNOFF PASS is signed off. Until the model and the layout exist the run ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. Until the model exists, `signoff run signoff/lna.toml` ends SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench at the typical corner and prints the figure table |
+| `make` | draws the core, runs every bench at the typical corner and prints the figure table |
+| `make layout` | draws the core into build/gds/lna_core.gds |
+| `make layout-png` | renders doc/lna_core_layout.png from the GDS |
 | `make check` | runs the tests, then `signoff run` on every configuration in signoff/, as CI does |
 | `make test` | runs the measurement tests only |
 | `make crossings` | runs the op, ac, noise and sparam benches at the corner crossings and records them in runs/crossings.txt |
