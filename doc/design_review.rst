@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. The findings below are restated with the fix taken in this design and the bench or run that covers each. Figures come from the schematic netlists with estimated wire loads, from `signoff run signoff/lna.toml` unless another run is named.
+The plan was reviewed before any circuit was drawn. The findings below are restated with the fix taken in this design and the bench or run that covers each. Figures of rows 1 to 7 were first taken on the schematic; the figures quoted now come from `signoff run signoff/lna.toml` on the extracted core unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -55,18 +55,18 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
    * - 9
      - With ff transistors, wcs passives, 85 C and 1.14 V, M3 was 58 mV below saturation, because VCAS followed VDD and the rsil load drop is largest there.
      - serious
-     - VCAS comes from a diode stack, so that XP holds near 0.35 V, and the load drop at tt is cut from 0.40 to 0.32 V (section below).
+     - VCAS comes from a diode stack, so that XP holds near 0.35 V, and the load drop at tt is cut from 0.40 to 0.33 V (section below).
      - ``fast_wcs_hot_low`` is a corner of signoff/lna.toml, so every row holds there, with rows ``crossing_m1`` and ``crossing_m3``. ``make crossings`` records the other two crossings in runs/crossings.txt.
    * - 10
      - The noise margin was thin before extraction (3.64 dB at fast_hot) and the bleeder was its largest part.
      - serious
-     - ``make breakdown`` records the parts of F - 1 by block in runs/noise_breakdown.txt and ``make sweep`` the bleeder's share, gm/Id and length, the load and the choke in runs/sweep.txt. No bleeder point beat the present one: a lower gm/Id starves the sink under VBP, a longer bleeder loads the opposite input, and a larger share adds more bleeder noise than the larger load removes. The lower load drop of finding 9 costs noise, which a 108 um input pair wins back in part.
+     - ``make breakdown`` records the parts of F - 1 by block in runs/noise_breakdown.txt and ``make sweep`` the bleeder's share, gm/Id and length, the load and the choke in runs/sweep.txt. The lower load drop of finding 9 costs noise, which a 108 um input pair wins back in part. In the sweep a smaller bleeder share won: a quarter of I1 at gm/Id 3.7 gives the widest NF margin at the hot corners with every headroom margin at 60 mV or more, while a lower gm/Id starves the sink under VBP, a longer bleeder loads the opposite input, and a larger share adds more bleeder noise than the larger load removes. The bleeder's benefit over grounded gates then falls to about 0.1 dB. The RF tracks of the drawn core were shortened after extraction cost 0.3 dB at 2.7 GHz (doc/failures.rst).
      - ``noise`` bench row ``nf`` on the extracted core at every corner and the mismatch row ``nf_mismatch``.
 
 Revised cascode bias
 --------------------
 
-The first cut held VCAS 0.12 V below VDD, so the node XP under the cascode followed both VDD and Vgs3, and the stack from VDD through RL, M3, M1 and the choke ran out of room at one corner crossing. The revised bias takes VCAS from a diode-connected NMOS (xmcb, 1 um / 0.13 um) that carries about 100 uA from the PMOS mirror of the reference, some five times the current density of M3, with its source on 1.25 kohm of rppd and an NMOS enable switch to VSS. VCAS is then Vgs(xmcb) plus about 130 mV. Because xmcb and M3 are of one device type, their thresholds move together, and XP stays between 0.31 and 0.38 V at every corner, against 0.29 to 0.55 V before. M3 still needs Vout - XP >= Vdsat3 + 50 mV with Vout = VDD - IL RL, and the rsil loads are 1.35 times typical at 85 C with wcs passives, so the load drop IL RL at tt is 0.32 V (365 ohm). With EN low, VCAS is pulled to VDD and the switch under the diode opens, so the stack draws no current.
+The first cut held VCAS 0.12 V below VDD, so the node XP under the cascode followed both VDD and Vgs3, and the stack from VDD through RL, M3, M1 and the choke ran out of room at one corner crossing. The revised bias takes VCAS from a diode-connected NMOS (xmcb, 1 um / 0.13 um) that carries about 100 uA from the PMOS mirror of the reference, some five times the current density of M3, with its source on 1.25 kohm of rppd and an NMOS enable switch to VSS. VCAS is then Vgs(xmcb) plus about 130 mV. Because xmcb and M3 are of one device type, their thresholds move together, and XP stays between 0.31 and 0.38 V at every corner, against 0.29 to 0.55 V before. M3 still needs Vout - XP >= Vdsat3 + 50 mV with Vout = VDD - IL RL, and the rsil loads are 1.35 times typical at 85 C with wcs passives, so the load drop IL RL at tt is 0.33 V (310 ohm after the sweep of finding 10). With EN low, VCAS is pulled to VDD and the switch under the diode opens, so the stack draws no current.
 
 This description, the specification and the netlists were given to a reviewer who had no part in the change and who simulated it at the corners and crossings. The findings and what was done:
 
@@ -82,22 +82,22 @@ This description, the specification and the netlists were given to a reviewer wh
    * - R1
      - With the loads still at 430 ohm (0.39 V drop), M3 had 16 mV over Vdsat at ff, wcs, 85 C, 1.14 V, and -4 mV with xmcb 3 sigma off. THD of a -20 dBm tone rose from 1.35% to 1.81%.
      - serious
-     - The load drop went in with the bias change, at 0.32 V.
-     - ``op`` bench rows ``headroom_m3`` and ``crossing_m3`` at every corner: 91 mV at fast_wcs_hot_low on the schematic.
+     - The load drop went in with the bias change, at 0.33 V.
+     - ``op`` bench rows ``headroom_m3`` and ``crossing_m3`` at every corner: 85 mV at fast_wcs_hot_low on the extracted core (``make crossings``).
    * - R2
      - The PMOS feed xmpcas ran in triode at tt and at six of the eight cases (72 to 90 uA instead of 100 uA), so XP moved by 0.3 to 0.47 V per volt of VDD and M1 had 54 mV at ss, wcs, 85 C.
      - moderate
      - The mirror is four times wider (xmpref 40 um, xmpcas 80 um), which keeps the feed saturated at tt and at the fast corners. At 1.14 V with slow or wcs devices it still runs in triode, because VCAS must sit within 0.15 V of VDD there. The rppd was trimmed so that M1 and M3 share the room. XP now spans 0.31 to 0.38 V.
-     - ``op`` bench rows ``headroom_m1`` (99 mV at slow_hot) and ``headroom_m3`` at every corner. The feed itself is not bound.
+     - ``op`` bench rows ``headroom_m1`` (83 mV at fast_wcs_hot_low, extracted) and ``headroom_m3`` at every corner. The feed itself is not bound.
    * - R3
      - A 0.35 V drop left M3 70 mV nominal and 50 mV with xmcb 3 sigma off at the crossing, with nothing left for extraction.
      - moderate
-     - 0.32 V at tt.
+     - 0.33 V at tt.
      - as R1
    * - R4
      - xmcb (1 um / 0.13 um) has a threshold sigma near 11 mV, which moves XP by up to 11 mV at 3 sigma and takes M1 to 43 mV at ss, wcs, 85 C.
      - minor
-     - With the trimmed rppd the nominal margins are 99 mV (M1) and 91 mV (M3), which hold a 3 sigma shift of xmcb. The device was kept at minimum length, because its threshold must track that of M3.
+     - With the trimmed rppd the least nominal margins are 83 mV (M1) and 85 mV (M3) on the extracted core, which hold a 3 sigma shift of xmcb. The device was kept at minimum length, because its threshold must track that of M3.
      - The mismatch rows run at tt only. The op bench does not run mismatch samples, which is written down here as not covered.
 
 The reviewer found sound: power-down with every node defined and the diode branch leaking under 10 nA, EN rising, the 13 to 18 mV across xscb, VCAS as a common-mode node that carries no differential noise (NF, gain and S11 unchanged with VCAS held by 1 uF), a common-mode kick at the outputs settling within 1 ns, and gain, S11 and NF at every corner and crossing.

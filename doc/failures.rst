@@ -62,4 +62,24 @@ The first version of the diode stack was fed from a 20 um PMOS mirror output tha
 Noise margin lost to the load drop
 ----------------------------------
 
-Cutting the loads from 430 to 365 ohm for the headroom crossing raised the load's part of F - 1 and put the worst NF at 3.88 dB (fast_hot_low, ``signoff sim`` of the noise bench on the schematic with 72 um input devices). Widening the input pair to 108 um at the same current raised gm1 and lowered its Vdsat, which brought the worst NF to 3.79 dB (fast_hot) and gave M1 more room. The band's worst point moved from 0.9 GHz to 2.7 GHz, where the larger drain capacitance at XP lets more cascode noise through.
+Cutting the loads from 430 to 365 ohm for the headroom crossing raised the load's part of F - 1 and put the worst NF at 3.88 dB (fast_hot_low, ``signoff sim`` of the noise bench on the schematic with 72 um input devices). Widening the input pair to 108 um at the same current raised gm1 and lowered its Vdsat, which brought the worst NF to 3.79 dB (fast_hot). ``make sweep`` then showed that a smaller bleeder share gains more, because the bleeder's own noise falls faster than the load's rises, and the bleeder now carries a quarter of I1 with 310 ohm loads.
+
+RF wiring of the first drawn core
+---------------------------------
+
+The first layout placed the cross-coupling caps at the far ends of the core, so inp, inn and the pair gates ran across most of its 390 um on 1.5 um metal4 tracks, next to vbn and vss. Extraction gave 88 to 96 fF on the inputs, 58 to 61 fF on the pair gates and 77 to 79 fF on xp and xn, and the worst NF rose from 3.58 dB on the schematic to 3.90 dB at fast_hot and 2.7 GHz (``signoff run signoff/lna.toml``), 0.1 dB from the limit. The caps now sit beside the pair's ring over the gate feeds, the pair tracks are grouped by phase and are 1 um wide, and vbn and vss leave the pair channel at its ends. The inputs carry 67 to 73 fF, the gates 42 to 44 fF and xp and xn 63 to 73 fF, and the worst NF is 3.78 dB (``signoff sim signoff/lna.toml noise``, extracted).
+
+Planted slip lost on the drawn core
+-----------------------------------
+
+The cross-coupling slip patched only the schematic of the input pair. Once the core was drawn, the benches simulate the extracted layout, so the patch changed nothing that was simulated and the fault check failed. The patch now changes the schematic and the layout script alike, which is the slip a designer makes in the design itself, and LVS still matches.
+
+Device probes on the extracted core
+-----------------------------------
+
+The op bench read Vds and Vdsat by device name (@n.xdut.xcore.xpair.xm1...), which the extracted netlist renumbers, and its probes of inner nets inside the lna top subcircuit were not mapped to the labelled nets of the extracted core. The bench now places the core and its chokes at its own top level, copies the terminal voltages of each probed device from the labelled nets onto a copy of that device, and reads the copy. tests/test_op_probes.py checks that every copy has its device's size and follows its device's nets.
+
+Tran run too slow on the extracted core
+---------------------------------------
+
+The extracted core splits every finger into its own device (346 of them), and the 700 ns tran run at 2 ps steps had not finished after the bench's 20 minutes. The run is now 600 ns at 4 ps steps, which changes the tone gain by 0.001 dB on the schematic, and the bias mirrors are drawn with 10 um fingers, which leaves about 230 devices. The extracted run at tt takes about 7 minutes.

@@ -23,9 +23,9 @@ I1 = 1.445e-3
 LOAD_DROP = 0.325
 # near the present sink current, which keeps xmnb and xmnbm in weak inversion
 REPLICA_CURRENT = 45e-6
-PRESENT_SHARE = 0.35
+PRESENT_SHARE = 0.25
 PRESENT_GM_OVER_ID = 3.7
-PRESENT_LOAD_LENGTH = 104.0
+PRESENT_LOAD_LENGTH = 87.7
 LENGTHS = {0.5: "i(vdrain050)", 0.8: "i(vdrain080)", 1.2: "i(vdrain120)", 2.0: "i(vdrain200)"}
 
 # rsil at w=2u: 7 ohm/sq over an electrical width of 2.02 um, plus 4.5 ohm
@@ -172,8 +172,8 @@ def present_design(point, load):
         load = RSIL_SHEET * load_length / RSIL_WIDTH + RSIL_HEADS
     else:
         load_length = round((load - RSIL_HEADS) * RSIL_WIDTH / RSIL_SHEET, 2)
-    return dict(width=24.0, finger_width=2.0, fingers=12, replica_fingers=1,
-                mirror_finger_width=2.0, mirror_scale=1.0, load=load, load_length=load_length)
+    return dict(width=16.8, finger_width=2.1, fingers=8, replica_fingers=1,
+                mirror_finger_width=1.97, mirror_scale=1.0, load=load, load_length=load_length)
 
 
 def design(point, density, mirror_scale=1.0, load=None):
