@@ -56,7 +56,7 @@ The sizes come from the recorded sweep in runs/sweep.txt (`make sweep`, schemati
 
 ## Layout
 
-layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. M1 and M2 are interleaved in ABBA order of six-finger units with a dummy unit at each end and a substrate ring. Cc1/Cc2, Cb1/Cb2, M3/M4, M5/M6 and RL1/RL2 are mirrored about the axis of symmetry. Every port and the inner nets that the op bench probes are labelled in the top cell. doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
+layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. M1 and M2 are interleaved in ABBA order of six-finger units with a dummy unit at each end and a substrate ring. Cc1/Cc2, Cb1/Cb2, M3/M4, M5/M6 and RL1/RL2 are mirrored about the axis of symmetry. Every port and the inner nets that the op bench probes are labelled in the top cell. The RF tracks are 1 um of metal4, within the 2 mA/um that the SG13G2 process specification allows for metal2 to metal5 (section 2.15, "Maximum Current Densities") at the 1.6 mA that I1 reaches at the fast corners. The via count at each change of layer was not checked against its 0.4 mA per via. doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
 
 ![drawn core](doc/lna_core_layout.png)
 
@@ -64,31 +64,36 @@ layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/ln
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on this tree (the bench of each row is named in the last column), with the schematic netlists of every block, junction areas on every device and estimated wire capacitances on the RF nets. No layout exists yet, so no figure comes from an extracted netlist. The five corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs) and fast_hot (ff, 1.26 V, 85 C, bcs).
+The figures below come from `bash .ci/run` on this tree (`signoff run signoff/lna.toml`, the bench of each row named in the last column), with the drawn core extracted by Magic (capacitance only) at every corner and mismatch sample. The six corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs), fast_hot (ff, 1.26 V, 85 C, bcs) and fast_wcs_hot_low (ff, 1.14 V, 85 C, wcs passives), the crossing where the load drop is largest. The mismatch rows run eight fixed-seed samples at tt.
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 19.8 dB | 18.3 dB (fast_cold) | schematic | ac |
-| Gain at 0.7 / 1.8 / 2.7 GHz | | 21.5 / 20.7 / 19.8 dB | 19.3 / 18.9 / 18.3 dB (fast_cold) | schematic | ac |
-| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 3.15 dB | 3.64 dB (fast_hot) | schematic | noise |
-| NF at 0.9 / 1.8 / 2.7 GHz | | 3.15 / 2.97 / 3.10 dB | 3.64 / 3.44 / 3.58 dB (fast_hot) | schematic | noise |
-| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -12.9 dB | -11.7 dB (fast_cold) | schematic | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | 48 | 31 (slow_hot) | schematic | sparam |
-| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.43 | 0.45 (slow_hot) | schematic | sparam |
-| Supply power, typical corner | at most 10 mW | 3.90 mW | | schematic | tran |
-| 1.8 GHz tone gain after EN rises | at least 12 dB | 20.7 dB | 19.1 dB (fast_cold) | schematic | tran |
-| Gain, 8 mismatch samples at tt | at least 12 dB | | 19.4 dB | schematic | ac |
-| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.22 dB | schematic | noise |
-| S11, 8 mismatch samples at tt | at most -8 dB | | -12.4 dB | schematic | sparam |
-| Rollett K, 8 mismatch samples at tt | above 1 | | 44 | schematic | sparam |
+| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 18.4 dB | 16.3 dB (fast_cold) | extracted | ac |
+| Gain at 0.7 / 1.8 / 2.7 GHz | | 19.4 / 19.0 / 18.4 dB | 16.8 / 16.6 / 16.3 dB (fast_cold) | extracted | ac |
+| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 3.24 dB | 3.78 dB (fast_hot) | extracted | noise |
+| NF at 0.9 / 1.8 / 2.7 GHz | | 3.11 / 3.00 / 3.24 dB | 3.62 / 3.51 / 3.78 dB (fast_hot) | extracted | noise |
+| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -10.9 dB | -10.3 dB (fast_cold) | extracted | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | 65 | 30 (fast_wcs_hot_low) | extracted | sparam |
+| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.46 | 0.49 (slow_hot) | extracted | sparam |
+| Supply power, typical corner | at most 10 mW | 4.07 mW | | extracted | tran |
+| 1.8 GHz tone gain after EN rises | at least 12 dB | 19.0 dB | 16.6 dB (fast_cold) | extracted | tran |
+| Turn-on, EN to supply within 1% | at most 500 ns | 202 ns | 246 ns (slow_hot) | extracted | tran |
+| Gain, 8 mismatch samples at tt | at least 12 dB | | 18.2 dB | extracted | ac |
+| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.30 dB | extracted | noise |
+| S11, 8 mismatch samples at tt | at most -8 dB | | -10.6 dB | extracted | sparam |
+| Rollett K, 8 mismatch samples at tt | above 1 | | 61 | extracted | sparam |
+| M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 83 / 85 mV (fast_wcs_hot_low) | extracted | op |
 | IIP3, two tones near 1.8 GHz | at least -12 dBm | not built | | model | model |
 | Model NF error | at most 0.5 dB | not built | | model | model |
-| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.20 dB, missed | 0.18 dB (slow_hot) | schematic | bleeder |
-| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 3.37 dB, missed | | schematic | noise |
+| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.11 dB, missed | 0.08 dB (slow_hot) | extracted | bleeder |
+| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 3.31 dB, missed | | extracted | noise |
+| Core area (reported) | | 28,107 um2 | | extracted | lvs |
 
-The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.46 mA, I5 = 0.52 mA and IL = 0.94 mA per side. Every Vds - Vdsat margin of the signal path and the bias replicas is at least 71 mV at every corner (`op` bench).
+The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.47 mA, I5 = 0.38 mA and IL = 1.09 mA per side, with XP at 0.33 V and the outputs at 0.86 V. Every Vds - Vdsat margin of the signal path and the bias replicas is at least 79 mV at every corner, the least being M1 and the sink under VBP at slow_hot (`op` bench). The tran window holds the supply current within 0.08% of the enabled operating point at every corner (row `tran_settled`).
 
-The crossing of fast transistors with wcs passives at 85 C and 1.14 V was run once (`make crossings`, recorded in runs/crossings.txt). There the cascode M3 leaves saturation (Vds - Vdsat of -58 mV) because the rsil loads are 35% above typical while I1 is at its highest. Gain and NF still hold at that crossing (20.1 dB and 3.38 dB). It is listed in signoff/pending.
+`make crossings` runs the op, ac, noise and sparam benches on the extracted core at the crossings of fast transistors with the low supply at 85 C (wcs and bcs passives) and of slow transistors with the high supply at -40 C with bcs passives, recorded in runs/crossings.txt. Every row holds there. The worst NF is 3.80 dB (ff, 1.14 V, 85 C, bcs passives) and the least gain 15.9 dB (ss, 1.26 V, -40 C).
+
+The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by the 20 kohm gate feeds against the coupling caps, with time constants near 30 ns, and by 50 ns of bias start-up. The tran run is 600 ns long, so a window of at least 180 tone cycles still follows a turn-on at the bound.
 
 Open items, unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
 
