@@ -101,3 +101,8 @@ This description, the specification and the netlists were given to a reviewer wh
      - The mismatch rows run at tt only. The op bench does not run mismatch samples, which is written down here as not covered.
 
 The reviewer found sound: power-down with every node defined and the diode branch leaking under 10 nA, EN rising, the 13 to 18 mV across xscb, VCAS as a common-mode node that carries no differential noise (NF, gain and S11 unchanged with VCAS held by 1 uF), a common-mode kick at the outputs settling within 1 ns, and gain, S11 and NF at every corner and crossing.
+
+Bleeder share and input pair
+----------------------------
+
+After the cascode bias was revised, the load drop of 0.33 V at tt was met at the least noise cost with a smaller bleeder. ``make sweep`` (runs/sweep.txt, schematic) varied the bleeder's share of I1, its gm/Id and length, and the choke, with RL set for the drop, and the widest NF margin at the hot corners came with a quarter of I1 in the bleeder: M5 and M6 are 16.8 um / 0.5 um at 0.38 mA and gm/Id 3.7, the M5 replica is one of their fingers, and xmpbm passes 9/16 of the replica current into the sink under VBP. IL is then 1.09 mA and RL 310 ohm. The input pair is 108 um wide in 48 fingers at the same 1.47 mA, which raises gm1 and lowers its Vdsat against the 72 um of the first cut, and its replicas are 5.4 um (1/20). The bleeder's benefit over grounded gates falls to about 0.1 dB, which leaves the stretch row further out of reach.

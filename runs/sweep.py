@@ -418,6 +418,10 @@ def sink(row):
     return row["margins"]["margin_m5_replica_sink_mv"][0]
 
 
+def series(steps, value, form):
+    return " / ".join(format(value(row), form) for row in steps)
+
+
 def hypothesis(rows):
     lines = ["## Lower gm/Id and a larger share", ""]
     for share in [0.35, 0.55]:
@@ -425,30 +429,27 @@ def hypothesis(rows):
         if share == 0.55:
             steps.append(find(rows, share, 0.5, 2.5))
         lines.append(
-            f"- Share {share}, L 0.5 um, gm/Id "
-            + " / ".join(f"{row['gm_over_id']:.2f}" for row in steps)
-            + ": NF at tt " + " / ".join(f"{row['nf_tt']:.3f}" for row in steps)
-            + " dB, NF hot " + " / ".join(f"{row['nf_hot']:.3f}" for row in steps)
-            + " dB, least sink margin " + " / ".join(f"{sink(row):.0f}" for row in steps)
-            + " mV, least VBP " + " / ".join(f"{row['vbp_least']:.3f}" for row in steps) + " V."
+            f"- Share {share}, L 0.5 um, gm/Id {series(steps, lambda row: row['gm_over_id'], '.2f')}"
+            f": NF at tt {series(steps, lambda row: row['nf_tt'], '.3f')}"
+            f" dB, NF hot {series(steps, lambda row: row['nf_hot'], '.3f')}"
+            f" dB, least sink margin {series(steps, sink, '.0f')}"
+            f" mV, least VBP {series(steps, lambda row: row['vbp_least'], '.3f')} V."
         )
     for gm_over_id in [3.7, 3.0]:
         steps = [find(rows, share, 0.5, gm_over_id) for share in [0.35, 0.55, 0.75]]
         lines.append(
-            f"- gm/Id {gm_over_id}, L 0.5 um, share "
-            + " / ".join(f"{row['share']:.2f}" for row in steps)
-            + ": RL " + " / ".join(f"{row['load']:.0f}" for row in steps)
-            + " ohm, NF at tt " + " / ".join(f"{row['nf_tt']:.3f}" for row in steps)
-            + " dB, NF hot " + " / ".join(f"{row['nf_hot']:.3f}" for row in steps)
-            + " dB, benefit " + " / ".join(f"{row['benefit']:.3f}" for row in steps)
-            + " dB, least M3 margin "
-            + " / ".join(f"{row['margins']['margin_m3_mv'][0]:.0f}" for row in steps) + " mV."
+            f"- gm/Id {gm_over_id}, L 0.5 um, share {series(steps, lambda row: row['share'], '.2f')}"
+            f": RL {series(steps, lambda row: row['load'], '.0f')}"
+            f" ohm, NF at tt {series(steps, lambda row: row['nf_tt'], '.3f')}"
+            f" dB, NF hot {series(steps, lambda row: row['nf_hot'], '.3f')}"
+            f" dB, benefit {series(steps, lambda row: row['benefit'], '.3f')}"
+            f" dB, least M3 margin {series(steps, lambda row: row['margins']['margin_m3_mv'][0], '.0f')} mV."
         )
     steps = [find(rows, 0.35, length, 3.7) for length in [0.5, 0.8, 1.2, 2.0]]
     lines.append(
         "- Share 0.35, gm/Id 3.7, L 0.5 / 0.8 / 1.2 / 2.0 um: NF at tt "
-        + " / ".join(f"{row['nf_tt']:.3f}" for row in steps)
-        + " dB, benefit " + " / ".join(f"{row['benefit']:.3f}" for row in steps) + " dB."
+        f"{series(steps, lambda row: row['nf_tt'], '.3f')}"
+        f" dB, benefit {series(steps, lambda row: row['benefit'], '.3f')} dB."
     )
     return lines
 
