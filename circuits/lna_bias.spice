@@ -42,7 +42,7 @@ xmnbm vbp nb vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=
 xmp5rep vbp vbp vdd vdd sg13_lv_pmos w=2.1u l=0.5u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 
 * cascode gate from a diode at five times the current density of m3 on
-* 130 mV of rppd, so that xp sits near 0.35 V whatever the process.
+* 130 mV of rppd, so that xp sits near 0.33 V whatever the process.
 * vcas tied to vdd would let xp follow vdd and vgs3 and leave no room
 * for m3 at ff, wcs passives, 85 C and 1.14 V
 xmcb vcas vcas ycas vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -2,7 +2,7 @@
 
 .subckt lna_bleeder xp xn blp bln vbp vdd
 
-* 0.36 mA each, a quarter of i1, at gm/id near 3.7. long and narrow for less noise per mA
+* 0.38 mA each, a quarter of i1 at tt, at gm/id near 3.7. long and narrow for less noise per mA
 * and less capacitance on xp; source degeneration would cost the headroom
 * that the bias sink under vbp needs
 xm5 xp g5 vdd vdd sg13_lv_pmos w=16.8u l=0.5u ng=8 as=3.822p ad=3.192p ps=24.64u pd=19.84u

@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
    * - 9
      - With ff transistors, wcs passives, 85 C and 1.14 V, M3 was 58 mV below saturation, because VCAS followed VDD and the rsil load drop is largest there.
      - serious
-     - VCAS comes from a diode stack, so that XP holds near 0.35 V, and the load drop at tt is cut from 0.40 to 0.33 V (section below).
+     - VCAS comes from a diode stack, so that XP holds between 0.30 and 0.36 V, and the load drop at tt is cut from 0.40 to 0.33 V (section below).
      - ``fast_wcs_hot_low`` is a corner of signoff/lna.toml, so every row holds there, with rows ``crossing_m1`` and ``crossing_m3``. ``make crossings`` records the other two crossings in runs/crossings.txt.
    * - 10
      - The noise margin was thin before extraction (3.64 dB at fast_hot) and the bleeder was its largest part.
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
 Revised cascode bias
 --------------------
 
-The first cut held VCAS 0.12 V below VDD, so the node XP under the cascode followed both VDD and Vgs3, and the stack from VDD through RL, M3, M1 and the choke ran out of room at one corner crossing. The revised bias takes VCAS from a diode-connected NMOS (xmcb, 1 um / 0.13 um) that carries about 100 uA from the PMOS mirror of the reference, some five times the current density of M3, with its source on 1.25 kohm of rppd and an NMOS enable switch to VSS. VCAS is then Vgs(xmcb) plus about 130 mV. Because xmcb and M3 are of one device type, their thresholds move together, and XP stays between 0.31 and 0.38 V at every corner, against 0.29 to 0.55 V before. M3 still needs Vout - XP >= Vdsat3 + 50 mV with Vout = VDD - IL RL, and the rsil loads are 1.35 times typical at 85 C with wcs passives, so the load drop IL RL at tt is 0.33 V (310 ohm after the sweep of finding 10). With EN low, VCAS is pulled to VDD and the switch under the diode opens, so the stack draws no current.
+The first cut held VCAS 0.12 V below VDD, so the node XP under the cascode followed both VDD and Vgs3, and the stack from VDD through RL, M3, M1 and the choke ran out of room at one corner crossing. The revised bias takes VCAS from a diode-connected NMOS (xmcb, 1 um / 0.13 um) that carries about 100 uA from the PMOS mirror of the reference, some five times the current density of M3, with its source on 1.25 kohm of rppd and an NMOS enable switch to VSS. VCAS is then Vgs(xmcb) plus about 130 mV. Because xmcb and M3 are of one device type, their thresholds move together, and XP stays between 0.30 and 0.36 V at every corner and crossing (``op`` bench and ``make crossings``, extracted core), against 0.29 to 0.55 V before. M3 still needs Vout - XP >= Vdsat3 + 50 mV with Vout = VDD - IL RL, and the rsil loads are 1.35 times typical at 85 C with wcs passives, so the load drop IL RL at tt is 0.33 V (310 ohm after the sweep of finding 10). With EN low, VCAS is pulled to VDD and the switch under the diode opens, so the stack draws no current.
 
 This description, the specification and the netlists were given to a reviewer who had no part in the change and who simulated it at the corners and crossings. The findings and what was done:
 
@@ -87,7 +87,7 @@ This description, the specification and the netlists were given to a reviewer wh
    * - R2
      - The PMOS feed xmpcas ran in triode at tt and at six of the eight cases (72 to 90 uA instead of 100 uA), so XP moved by 0.3 to 0.47 V per volt of VDD and M1 had 54 mV at ss, wcs, 85 C.
      - moderate
-     - The mirror is four times wider (xmpref 40 um, xmpcas 80 um), which keeps the feed saturated at tt and at the fast corners. At 1.14 V with slow or wcs devices it still runs in triode, because VCAS must sit within 0.15 V of VDD there. The rppd was trimmed so that M1 and M3 share the room. XP now spans 0.31 to 0.38 V.
+     - The mirror is four times wider (xmpref 40 um, xmpcas 80 um), which keeps the feed saturated at tt and at the fast corners. At 1.14 V with slow or wcs devices it still runs in triode, because VCAS must sit within 0.15 V of VDD there. The rppd was trimmed so that M1 and M3 share the room. XP now spans 0.30 to 0.36 V.
      - ``op`` bench rows ``headroom_m1`` (83 mV at fast_wcs_hot_low, extracted) and ``headroom_m3`` at every corner. The feed itself is not bound.
    * - R3
      - A 0.35 V drop left M3 70 mV nominal and 50 mV with xmcb 3 sigma off at the crossing, with nothing left for extraction.
@@ -106,3 +106,28 @@ Bleeder share and input pair
 ----------------------------
 
 After the cascode bias was revised, the load drop of 0.33 V at tt was met at the least noise cost with a smaller bleeder. ``make sweep`` (runs/sweep.txt, schematic) varied the bleeder's share of I1, its gm/Id and length, and the choke, with RL set for the drop, and the widest NF margin at the hot corners came with a quarter of I1 in the bleeder: M5 and M6 are 16.8 um / 0.5 um at 0.38 mA and gm/Id 3.7, the M5 replica is one of their fingers, and xmpbm passes 9/16 of the replica current into the sink under VBP. IL is then 1.09 mA and RL 310 ohm. The input pair is 108 um wide in 48 fingers at the same 1.47 mA, which raises gm1 and lowers its Vdsat against the 72 um of the first cut, and its replicas are 5.4 um (1/20). The bleeder's benefit over grounded gates falls to about 0.1 dB, which leaves the stretch row further out of reach.
+
+This description, the specification and the netlists went to a second reviewer who had no part in the change, who simulated the schematic at the corners and at eleven crossings, with 40-seed mismatch runs and two-tone runs. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - At ff, wcs passives, 85 C and 1.14 V, M3 has 85 mV over Vdsat nominally, with a sigma of 19 mV under mismatch, because the 1/20 replicas spread I1 and so IL by about 3%. Two of 40 seeds on the schematic fell to 41 and 46 mV, and a part near 3 sigma would sit near 30 mV. The two-tone IIP3 there is -2.9 dBm at -30 dBm per tone, against +4.3 dBm at tt.
+     - moderate
+     - Kept. Loads 5% lower give M3 108 mV nominally and at least 67 mV over 30 seeds, but raise the worst NF on the extracted core from 3.80 to 3.86 dB (fast_hot_low), and the NF margin was judged the scarcer. M3 stays in saturation in every seed, and the IIP3 keeps 9 dB over its row.
+     - ``op`` bench row ``crossing_m3_mismatch``, 30 fixed seeds at fast_wcs_hot_low on the extracted core: least 51.7 mV.
+   * - R6
+     - XP fell to 0.296 V at ss, -40 C, 1.14 V, outside the 0.31 to 0.38 V first written here, and the bleeder share is 22% of I1 at ss, -40 C and 30% at ff, 85 C, not a quarter, because the second replica and the weak-inversion sink run at other Vds than the devices they copy. Two netlist comments gave stale currents.
+     - minor
+     - The range and the comments now give the simulated values. M1 keeps at least 80 mV at every corner.
+     - ``op`` bench figures ``xp_v`` and ``i5_ma`` at every corner, and ``make crossings``.
+
+The reviewer found sound: gain of at least 16.0 dB, S11 of -10.1 dB or better, K of at least 28 with |delta| at most 0.44 at every corner and crossing, the supply current, the bleeder sink and the M5 replica in saturation with at least 79 mV, the offset between the two bleeder branches (about 0.9 mV at the output), M1's headroom, and NF of at most 3.79 dB at every corner and crossing on the schematic, which leaves about 0.2 dB for extraction. Enable transients, power-down current and the extracted layout were not part of this review.
+

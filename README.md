@@ -2,7 +2,7 @@
 
 twincross-lna is a differential wideband low-noise amplifier for the 0.7 to 2.7 GHz LTE bands, built as hard IP for the front end of a receiver in IHP SG13G2. It runs from 1.14 to 1.26 V over -40 to 85 C and uses sg13_lv devices only.
 
-The input stage is a capacitively cross-coupled common-gate (CCC-CG) pair. Each side also carries a small PMOS current bleeder whose gate is coupled through a cap_cmim to the opposite input, after the wideband LTE LNA of Hidayov et al. ("0.7–2.7 GHz wideband CMOS low-noise amplifier for LTE application", Electronics Letters, 2013, section "Circuit design"). The bleeders take part of the pair's current away from the rsil loads and add transconductance of their own. A plain cascode separates the pair from the loads. A mirror bias generator with an enable pin sets every current from a 50 uA reference, and takes the cascode gate from a diode of the cascode's own type, so that the node under the cascode holds near 0.35 V at every corner. The source chokes are off-chip coils and sit outside the drawn core.
+The input stage is a capacitively cross-coupled common-gate (CCC-CG) pair. Each side also carries a small PMOS current bleeder whose gate is coupled through a cap_cmim to the opposite input, after the wideband LTE LNA of Hidayov et al. ("0.7–2.7 GHz wideband CMOS low-noise amplifier for LTE application", Electronics Letters, 2013, section "Circuit design"). The bleeders take part of the pair's current away from the rsil loads and add transconductance of their own. A plain cascode separates the pair from the loads. A mirror bias generator with an enable pin sets every current from a 50 uA reference, and takes the cascode gate from a diode of the cascode's own type, so that the node under the cascode holds between 0.30 and 0.36 V at every corner. The source chokes are off-chip coils and sit outside the drawn core.
 
 ```
             VDD ----+-----------+----------- VDD
@@ -64,7 +64,7 @@ layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/ln
 
 ## Results
 
-The figures below come from `bash .ci/run` on this tree (`signoff run signoff/lna.toml`, the bench of each row named in the last column), with the drawn core extracted by Magic (capacitance only) at every corner and mismatch sample. The six corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs), fast_hot (ff, 1.26 V, 85 C, bcs) and fast_wcs_hot_low (ff, 1.14 V, 85 C, wcs passives), the crossing where the load drop is largest. The mismatch rows run eight fixed-seed samples at tt.
+The figures below come from `bash .ci/run` on this tree (`signoff run signoff/lna.toml`, the bench of each row named in the last column), with the drawn core extracted by Magic (capacitance only) at every corner and mismatch sample. The six corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs), fast_hot (ff, 1.26 V, 85 C, bcs) and fast_wcs_hot_low (ff, 1.14 V, 85 C, wcs passives), the crossing where the load drop is largest. The mismatch rows run eight fixed-seed samples at tt, and the cascode's headroom row thirty at the crossing.
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -83,6 +83,7 @@ The figures below come from `bash .ci/run` on this tree (`signoff run signoff/ln
 | S11, 8 mismatch samples at tt | at most -8 dB | | -10.6 dB | extracted | sparam |
 | Rollett K, 8 mismatch samples at tt | above 1 | | 61 | extracted | sparam |
 | M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 83 / 85 mV (fast_wcs_hot_low) | extracted | op |
+| M3 Vds - Vdsat at the crossing, 30 mismatch samples | at least 50 mV | | 51.7 mV (fast_wcs_hot_low) | extracted | op |
 | IIP3, two tones near 1.8 GHz | at least -12 dBm | not built | | model | model |
 | Model NF error | at most 0.5 dB | not built | | model | model |
 | NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.11 dB, missed | 0.08 dB (slow_hot) | extracted | bleeder |
