@@ -16,22 +16,22 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
      - The choke's series resistance was written ten times too low (0.126 instead of 1.257 ohm/nH). A replica sized from it corrects a tenth of the choke's dc drop, so I1 falls by a quarter and IL by two thirds, and a coil modelled from it has Q = 100.
      - serious
      - The coil model takes one parameter, ``choke_inductance``, and derives R = 2 pi 2 GHz L / 10 from it. The source resistor of each M1 replica is twenty choke resistances, computed from the same parameter. With 27 nH the choke is 33.9 ohm and the replica resistor measures 675 ohm at tt against 679 ohm.
-     - ``devices`` bench, row ``choke_q``: Q = 10.00 at every corner. ``op`` bench: I1 from 1.33 mA (slow_cold) to 1.61 mA (fast_hot), I5 from 0.43 to 0.62 mA, IL from 0.91 to 0.99 mA.
+     - ``devices`` bench, row ``choke_q``: Q = 10.00 at every corner. ``op`` bench: I1 from 1.40 mA (slow_cold) to 1.60 mA (fast_wcs_hot_low), I5 from 0.31 to 0.46 mA, IL from 1.06 to 1.20 mA.
    * - 2
      - The noise budget disagreed with the plan's own noise expressions, leaving no margin at slow_hot.
      - serious
-     - gamma was measured before sizing. The kit gives gamma_n = 0.82 and gamma_p = 1.59 to 1.65, because its PMOS channel noise carries a factor of 1.85. The bleeder was therefore made narrower and given less current (24 um / 0.5 um at 0.52 mA), I1 was raised to 1.46 mA and the choke to 27 nH.
-     - ``devices`` bench at every corner, recorded in runs/devices_CORNER.txt. ``noise`` bench at every corner: worst NF 3.64 dB at fast_hot against the 4.0 dB limit.
+     - gamma was measured before sizing. The kit gives gamma_n = 0.82 and gamma_p = 1.59 to 1.65, because its PMOS channel noise carries a factor of 1.85. The bleeder was therefore made narrower and given less current, first 24 um / 0.5 um at 0.52 mA and, after the sweep of finding 10, 16.8 um at 0.38 mA. I1 was raised to 1.46 mA and the choke to 27 nH.
+     - ``devices`` bench at every corner, recorded in runs/devices_CORNER.txt. ``noise`` bench at every corner: worst NF 3.78 dB at fast_hot against the 4.0 dB limit.
    * - 3
      - The load headroom ignored the rsil wcs value and temperature coefficient and the magnification of bias errors in IL = I1 - I5. With the cascode gate at VDD, M3 left saturation at slow_hot.
      - serious
-     - VCAS sits 0.12 V below VDD. It was first set 0.25 V below, which put M1 out of saturation at both slow corners (see doc/failures.rst). I5 is drawn through a second M1 replica, mirrored into a sink under the M5 replica, so I5 tracks I1.
-     - ``op`` bench rows ``headroom_*`` at every corner: every margin at least 71 mV (M1 at slow_cold, M3 at fast_hot). Mismatch rows at tt. ``make crossings``, recorded in runs/crossings.txt: M3 is 58 mV below saturation with fast transistors and wcs passives at 85 C and 1.14 V. This crossing is listed in signoff/pending.
+     - VCAS was first set 0.25 V below VDD, which put M1 out of saturation at both slow corners, then 0.12 V below, which failed at a crossing (see doc/failures.rst). It now comes from a diode stack (row 9 and the section below). I5 is drawn through a second M1 replica, mirrored into a sink under the M5 replica, so I5 tracks I1.
+     - ``op`` bench rows ``headroom_*`` at every corner: every margin at least 79 mV (M1 and the sink under VBP at slow_hot). Mismatch rows at tt. The crossing with fast transistors and wcs passives at 85 C and 1.14 V is a corner, where M1 has 83 mV and M3 85 mV, and the other crossings are recorded in runs/crossings.txt.
    * - 4
      - The output pole was put above 2.5 GHz at slow_hot, but 500 ohm at 1.35 times typical with 110 fF puts it at 2.15 GHz.
      - moderate
-     - 430 ohm loads.
-     - ``ac`` bench row ``gain`` at every corner: the gain at 2.7 GHz is at least 18.3 dB and lies within 2.5 dB of the gain at 0.7 GHz.
+     - 430 ohm loads in the first cut. The loads are now 310 ohm (finding 9), which puts the pole higher still.
+     - ``ac`` bench row ``gain`` at every corner: the gain at 2.7 GHz is at least 16.3 dB and lies within 1.6 dB of the gain at 0.7 GHz.
    * - 5
      - The gain equation 2 gm1 A undercounted the pair when A is below 1.
      - moderate
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
      - A 50 ohm port reference at OUTP divides VDD with the load, so S11, K and delta would be measured at a collapsed bias.
      - moderate
      - Every port and the balun reach the pins through 1 uF blocking caps.
-     - ``sparam`` bench row ``sparam_bias``: the output dc level with the four ports attached differs from that of a second copy in the gain bench's fixture by less than 1e-7 mV at every corner (limit 1 mV).
+     - ``sparam`` bench row ``sparam_bias``: the output dc level with the four ports attached differs from that of a second copy in the gain bench's fixture by less than 1e-6 mV at every corner (limit 1 mV).
    * - 7
      - A model built from per-block Taylor coefficients cannot show the load branch cutting off, and a two-tone run above -28 dBm per tone reads that knee instead of IIP3.
      - moderate
@@ -50,7 +50,7 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
    * - 8
      - The tran fit window opened at 200 ns, before turn-on had settled (3.15 mA at 200 ns against 3.30 mA at the operating point), so supply_mw read 1.4% low and the gain was fitted on a moving bias.
      - moderate
-     - The tran bench first solves the enabled operating point, then opens the window where the one-period average of the supply current is within 1% of it for good, and prints the turn-on time from EN at half swing. The run is 700 ns long, and 100 pF blocking caps take the pins to their dc level within the turn-on.
+     - The tran bench first solves the enabled operating point, then opens the window where the one-period average of the supply current is within 1% of it for good, and prints the turn-on time from EN at half swing. The run is 600 ns long, and 100 pF blocking caps take the pins to their dc level within the turn-on.
      - ``tran`` bench rows ``turnon`` (at most 500 ns) and ``tran_settled`` (window supply current within 1% of the operating point) at every corner.
    * - 9
      - With ff transistors, wcs passives, 85 C and 1.14 V, M3 was 58 mV below saturation, because VCAS followed VDD and the rsil load drop is largest there.

@@ -1,12 +1,12 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what was changed. The figures of each failure come from `signoff sim` runs of the named benches on the schematic netlists as they stood before the fix. The figures after the fix come from `signoff run signoff/lna.toml`, or from `make crossings` where the crossing is named.
+Each entry gives what failed, why, and what was changed. The figures of each failure come from `signoff sim` runs of the named benches on the schematic netlists as they stood before the fix. The figures after the fix come from `signoff run signoff/lna.toml` or `make crossings` on the design of that time, schematic before the core was drawn and extracted after, as each entry says.
 
 First-cut noise figure too high
 -------------------------------
 
-The first cut (bleeder 40 um / 0.5 um at 0.63 mA, I1 1.22 mA, 22 nH chokes) gave an NF of 3.7 dB at tt and 4.2 dB at slow_hot. The per-device noise at 1.8 GHz showed the bleeder drain noise at about half of F - 1, twice the plan's budget, because the kit's PMOS channel noise is 1.85 times that of the NMOS (gamma_p = 1.59). The bleeder was cut to 24 um at 0.52 mA, I1 was raised to 1.46 mA, and the chokes were raised to 27 nH, which lowered the NF at 0.9 GHz. The worst NF is now 3.64 dB at fast_hot.
+The first cut (bleeder 40 um / 0.5 um at 0.63 mA, I1 1.22 mA, 22 nH chokes) gave an NF of 3.7 dB at tt and 4.2 dB at slow_hot. The per-device noise at 1.8 GHz showed the bleeder drain noise at about half of F - 1, twice the plan's budget, because the kit's PMOS channel noise is 1.85 times that of the NMOS (gamma_p = 1.59). The bleeder was cut to 24 um at 0.52 mA, I1 was raised to 1.46 mA, and the chokes were raised to 27 nH, which lowered the NF at 0.9 GHz. The worst NF was then 3.64 dB at fast_hot on the schematic. Later entries moved the bleeder again.
 
 Degenerated bleeder starved its own bias
 ----------------------------------------
@@ -16,7 +16,7 @@ A 500 ohm source resistor on each bleeder cut its noise, but it pushed VBP down 
 M1 out of saturation at the slow corners
 ----------------------------------------
 
-With VCAS 0.25 V below VDD, M1 was 19 mV (slow_hot) and 26 mV (slow_cold) below saturation. VCAS now sits 0.12 V below VDD and the cascode is 50 um wide, which gives M1 at least 71 mV.
+With VCAS 0.25 V below VDD, M1 was 19 mV (slow_hot) and 26 mV (slow_cold) below saturation. VCAS was moved to 0.12 V below VDD with a 50 um cascode, which gave M1 at least 71 mV on the schematic, until the headroom crossing below called for the diode stack.
 
 I1 below its mirror ratio
 -------------------------
