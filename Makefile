@@ -3,7 +3,10 @@ BENCHES := ac noise sparam tran bleeder op devices
 CROSSINGS := fast_wcs_hot_low,fast_hot_low,slow_bcs_cold_high
 
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# the kit's PCell library writes fixed names under the temporary folder, so
+# parallel runs (the faults' builds) each get their own
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) \
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all check test signoff crossings breakdown sweep clean layout layout-png
 

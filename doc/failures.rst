@@ -83,3 +83,8 @@ Tran run too slow on the extracted core
 ---------------------------------------
 
 The extracted core splits every finger into its own device (346 of them), and the 700 ns tran run at 2 ps steps had not finished after the bench's 20 minutes. The run is now 600 ns at 4 ps steps, which changes the tone gain by 0.001 dB on the schematic, and the bias mirrors are drawn with 10 um fingers, which leaves about 230 devices. The extracted run at tt takes about 7 minutes.
+
+Fault build lost to a shared temporary file
+-------------------------------------------
+
+The two circuit faults build their layouts at the same time. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder (``ntap1_code_pre.py`` and the like) and deletes them after loading, so one run removed a file that the other was loading, the library was not registered, and ``make layout`` failed in one of the two fault builds on a CI run. Four copies running ``make layout`` together failed once in twelve runs. Every KLayout run in the Makefile now gets its own temporary folder under build/tmp, and the same test passed 24 runs in 24.
