@@ -134,3 +134,16 @@ def require_real(path, name, values):
     if np.iscomplexobj(values):
         raise MeasureError(f"{path}: column {name} is complex, expected real")
     return values
+
+
+def read_columns(path, names):
+    """Read a wrdata table whose first column need not rise, such as a nested
+    dc sweep, and return {name: array} with the first column among them."""
+    path = Path(path)
+    lines = _load_lines(path)
+    header = lines[0].split()
+    groups = _group_columns(path, header, first=0)
+    data = _parse_rows(path, lines, header)
+    if len(data) < 2:
+        raise MeasureError(f"{path}: {len(data)} row(s), a sweep needs at least two")
+    return _pick(path, data, groups, names)

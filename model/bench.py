@@ -1,0 +1,96 @@
+from pathlib import Path
+
+import numpy as np
+
+from measure import band, noise
+from measure.constants import BAND_CENTER, BAND_START, BAND_STOP, PAD_LOSS_DB
+from measure.readers import read_table, require_real
+from model import blocks, distortion, lna, simulate
+from model.errors import ModelError
+
+
+def transistor_noise_figure(directory):
+    """Pin noise figure of the whole lna, as the noise bench takes it."""
+    path = Path(directory) / "lna_noise.dat"
+    frequency, columns = read_table(path, ["inoise_spectrum"])
+    spectrum = require_real(path, "inoise_spectrum", columns["inoise_spectrum"])
+    return frequency, noise.deembed_pad(noise.noise_figure_db(spectrum), PAD_LOSS_DB)
+
+
+def transistor_gain_db(directory):
+    path = Path(directory) / "lna_ac.dat"
+    frequency, columns = read_table(path, ["v(outp)", "v(outn)", "v(inp)", "v(inn)"])
+    output = columns["v(outp)"] - columns["v(outn)"]
+    pins = columns["v(inp)"] - columns["v(inn)"]
+    return frequency, 20 * np.log10(abs(output) / abs(pins))
+
+
+def in_band(frequency):
+    return (frequency >= BAND_START * (1 - 1e-9)) & (frequency <= BAND_STOP * (1 + 1e-9))
+
+
+def main():
+    corner = simulate.environment()
+    directory = Path(corner["SIGNOFF_DIR"])
+    temperature = float(corner["SIGNOFF_TEMP"])
+    fingers = simulate.prepare(directory, corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"])
+
+    # the whole lna: operating point, gain and noise as transistors
+    simulate.run(directory, "lna")
+    point = blocks.read_operating_point(directory)
+
+    # blocks at that operating point
+    simulate.write_bias(directory, vars(point))
+    simulate.run(directory, "blocks")
+    coefficients = blocks.read_blocks(directory, fingers)
+
+    centre = int(np.argmin(abs(coefficients.frequency - BAND_CENTER)))
+    coupling = abs(coefficients.coupling[centre])
+    bleeder_coupling = abs(coefficients.bleeder_coupling[centre])
+    simulate.write_bias(directory, {**vars(point), "coupling": coupling,
+                                    "bleeder_coupling": bleeder_coupling,
+                                    "branch_current": coefficients.il})
+    for deck in ["transfer_pair", "transfer_bleeder", "transfer_cascode"]:
+        simulate.run(directory, deck)
+    transfers = blocks.read_transfers(directory, distortion.OFFSETS, distortion.DRAIN_VOLTAGES,
+                                      coefficients.il)
+
+    # the model
+    model = lna.small_signal(coefficients, temperature)
+    emf, output, offset = distortion.composed(transfers)
+
+    frequency, transistor_nf = transistor_noise_figure(directory)
+    if len(frequency) != len(model.frequency) or np.any(abs(frequency / model.frequency - 1) > 1e-6):
+        raise ModelError("the transistor and model noise runs have different frequencies")
+    _, transistor_gain = transistor_gain_db(directory)
+    band_points = in_band(frequency)
+    if band_points.sum() < 10:
+        raise ModelError("too few frequencies in the band")
+    error = model.noise_figure_db - transistor_nf
+
+    np.savetxt(
+        directory / "model_nf.dat",
+        np.column_stack([frequency, model.noise_figure_db, transistor_nf,
+                         model.gain_db, transistor_gain, model.s11_db]),
+        header="frequency nf_model_db nf_transistors_db gain_model_db gain_transistors_db s11_model_db",
+        comments="",
+    )
+
+    figures = {
+        "iip3_dbm": distortion.iip3_dbm(emf, output, offset),
+        "p1db_dbm": distortion.p1db_dbm(emf, output, offset),
+        "nf_error_db": abs(error[band_points]).max(),
+        "gain_error_db": abs((model.gain_db - transistor_gain)[band_points]).max(),
+        "nf_1g8_db": band.value_at(frequency, model.noise_figure_db, BAND_CENTER),
+        "s11_max_db": model.s11_db[band_points].max(),
+        "gm1_ms": 1e3 * coefficients.gm1,
+        "coupling": coupling,
+        "gm5_ms": 1e3 * coefficients.gm5,
+        "bleeder_coupling": bleeder_coupling,
+        "g_1g8_ms": 1e3 * abs(model.transconductance[centre]),
+        "il_ma": 1e3 * coefficients.il,
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ModelError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,34 @@
+twincross-lna model reference, the whole lna as transistors
+
+.include model.spice
+
+vvdd vdd 0 {vdd}
+vsource source 0 dc 0 ac 1
+rsource source src 50 temp=-10.15
+xbalun src inp inn balun
+xcore inp inn outp outn inn inp iref en vdd 0 lna_core
+xchokep inp 0 lna_choke
+xchoken inn 0 lna_choke
+xmixerp outp 0 mixer_gate
+xmixern outn 0 mixer_gate
+xreference iref vdd reference
+venable enable 0 {vdd}
+renable enable en 1k
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* bias of the blocks
+op
+wrdata lna_op.dat v(inp) v(xcore.xp) v(outp) v(xcore.vbn) v(xcore.vbp) v(xcore.vcas) v(vdd)
+
+ac lin 95 300meg 5g
+wrdata lna_ac.dat v(outp) v(outn) v(inp) v(inn)
+
+noise v(outp, outn) vsource lin 95 300meg 5g
+setplot noise1
+wrdata lna_noise.dat inoise_spectrum
+.endc
+
+.end

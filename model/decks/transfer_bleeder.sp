@@ -1,0 +1,26 @@
+twincross-lna model, large-signal dc transfer of the bleeder
+
+.include model.spice
+.include bias.spice
+
+* the gate follows the opposite input, as in the pair's transfer
+vbd_offset bd_offset 0 dc 0
+vbd_blp bd_blp 0 dc {v_in}
+vbd_bln bd_bln 0 dc {v_in}
+vbd_xp bd_xp 0 dc {v_x}
+vbd_xn bd_xn 0 dc {v_x}
+bbd_vbp bd_vbp 0 v = {v_bp} - {bleeder_coupling} * v(bd_offset)
+vbd_vdd bd_vdd 0 dc {vdd}
+xbd bd_xp bd_xn bd_blp bd_bln bd_vbp bd_vdd block_bleeder
+
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+dc vbd_offset -0.15 0.15 1m vbd_xp 0 0.8 25m
+wrdata transfer_bleeder.dat i(vbd_xp)
+.endc
+
+.end

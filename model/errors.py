@@ -1,0 +1,2 @@
+class ModelError(Exception):
+    """A model run that cannot give a figure."""

@@ -1,0 +1,176 @@
+from pathlib import Path
+
+from model.errors import ModelError
+
+# the top level joins the bleeder's coupling caps to the opposite inputs
+TOP_LEVEL = {"blp": "inn", "bln": "inp"}
+SIGNAL_NETS = {"inp", "inn", "xp", "xn", "outp", "outn",
+               "xpair_gp", "xpair_gn", "xbleeder_g5", "xbleeder_g6"}
+
+
+class Block:
+    """A block cut from the core: its ports, and its signal nets as the block
+    names them against the names they have at the top level."""
+
+    def __init__(self, name, ports, nets):
+        self.name = name
+        self.ports = ports
+        self.nets = nets
+
+
+# first match wins, so the back end takes only what the pair and bleeder leave
+BLOCKS = [
+    Block("block_input_pair", ["inp", "inn", "xp", "xn", "vbn", "vss"],
+          {net: net for net in ["inp", "inn", "xp", "xn", "xpair_gp", "xpair_gn"]}),
+    Block("block_bleeder", ["xp", "xn", "blp", "bln", "vbp", "vdd"],
+          {"xp": "xp", "xn": "xn", "inn": "blp", "inp": "bln",
+           "xbleeder_g5": "xbleeder_g5", "xbleeder_g6": "xbleeder_g6"}),
+    Block("block_output", ["xp", "xn", "outp", "outn", "vcas", "vdd", "vss"],
+          {net: net for net in ["xp", "xn", "outp", "outn"]}),
+]
+
+
+def read_subcircuits(path):
+    """Subcircuits of a netlist as {name: (ports, body lines)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: netlist not found")
+
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+
+    subcircuits = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            subcircuits[current] = ([port.lower() for port in fields[2:]], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(line)
+    return subcircuits
+
+
+def split(line):
+    """An element line as (name, nodes, model or value, parameters)."""
+    fields = line.split()
+    plain = [field for field in fields if "=" not in field]
+    parameters = [field for field in fields if "=" in field]
+    if len(plain) < 4 or fields[: len(plain)] != plain:
+        raise ModelError(f"cannot read the element line: {line}")
+    return plain[0], [node.lower() for node in plain[1:-1]], plain[-1], parameters
+
+
+def flatten(name, subcircuits):
+    """The core's body with one level of subcircuits expanded, so that a
+    schematic core names its inner nets as an extracted one does (x1_n)."""
+    ports, body = subcircuits[name]
+    flat = []
+    for line in body:
+        element, nodes, model, parameters = split(line)
+        inner = subcircuits.get(model.lower())
+        if not element.lower().startswith("x") or inner is None:
+            flat.append(line)
+            continue
+        inner_ports, inner_body = inner
+        if len(inner_ports) != len(nodes):
+            raise ModelError(f"{element}: {len(nodes)} nodes for {len(inner_ports)} ports")
+        mapping = dict(zip(inner_ports, nodes))
+        for inner_line in inner_body:
+            part, part_nodes, part_model, part_parameters = split(inner_line)
+            renamed = [mapping.get(node, f"{element.lower()}_{node}") for node in part_nodes]
+            flat.append(" ".join([f"{part[0]}{element}_{part}", *renamed, part_model,
+                                  *part_parameters]))
+    return ports, flat
+
+
+def cut_blocks(core_body):
+    """Sort the core's elements into the blocks of the half circuit.
+
+    A device goes to the first block that holds all of its signal nets, and
+    a wiring capacitance to the first block that holds both of its nets, or
+    else, to ground, to the first that holds one. Elements with no signal
+    net (bias, dummies, supplies) are left out, since every bias net is held
+    by a source in the block runs.
+    """
+    cut = {block.name: [] for block in BLOCKS}
+    for line in core_body:
+        element, nodes, model, parameters = split(line)
+        top = [TOP_LEVEL.get(node, node) for node in nodes]
+        signal = {node for node in top if node in SIGNAL_NETS}
+        if not signal or element.lower().startswith("r"):
+            continue
+
+        wiring = element.lower().startswith("c")
+        block = next((block for block in BLOCKS if signal <= block.nets.keys()), None)
+        if block is None and wiring:
+            block = next(block for block in BLOCKS if signal & block.nets.keys())
+        if block is None:
+            raise ModelError(f"{element} joins nets of different blocks: {' '.join(nodes)}")
+
+        renamed = []
+        for node, top_node in zip(nodes, top):
+            if top_node in block.nets:
+                renamed.append(block.nets[top_node])
+            elif wiring:
+                renamed.append("0")
+            elif node in block.ports:
+                renamed.append(node)
+            else:
+                raise ModelError(f"{element} of {block.name} reaches {node}, not a port of it")
+        if wiring and renamed[0] == renamed[1]:
+            continue
+        cut[block.name].append(" ".join([element, *renamed, model, *parameters]))
+    return cut
+
+
+def probes(cut):
+    """A copy of one device of m1 and of m5 (a finger, once extracted), and
+    how many such devices each has."""
+    kinds = {
+        "m1": ("block_input_pair", "xpair_gp", "nmos", "probe_m1_d probe_m1_g probe_m1_s 0"),
+        "m5": ("block_bleeder", "xbleeder_g5", "pmos", "probe_m5_d probe_m5_g probe_m5_s probe_m5_s"),
+    }
+    lines, fingers = [], {}
+    for name, (block, gate, kind, nodes) in kinds.items():
+        found = []
+        for line in cut[block]:
+            element, terminals, model, parameters = split(line)
+            if len(terminals) == 4 and terminals[1] == gate and kind in model.lower():
+                size = dict(parameter.split("=", 1) for parameter in parameters)
+                kept = [f"{key}={size[key]}" for key in ["w", "l", "ng", "pre_layout"] if key in size]
+                found.append((model, " ".join(kept)))
+        if not found or any(device != found[0] for device in found):
+            raise ModelError(f"the devices of {name} are missing or differ in size")
+        model, kept = found[0]
+        fingers[name] = len(found)
+        lines.append(f"xprobe_{name} {nodes} {model} {kept}")
+    return "\n".join(lines) + "\n", fingers
+
+
+def write_blocks(cells):
+    """The blocks cut from the core in a netlist, as subcircuits."""
+    subcircuits = read_subcircuits(cells)
+    if "lna_core" not in subcircuits:
+        raise ModelError(f"{cells}: no subcircuit lna_core")
+    _, body = flatten("lna_core", subcircuits)
+    cut = cut_blocks(body)
+
+    text = []
+    for block in BLOCKS:
+        devices = [line for line in cut[block.name] if not line.lower().startswith("c")]
+        if not devices:
+            raise ModelError(f"{cells}: no device of {block.name} in lna_core")
+        text += [f".subckt {block.name} {' '.join(block.ports)}", *cut[block.name],
+                 f".ends {block.name}", ""]
+    probe_lines, fingers = probes(cut)
+    return "\n".join(text), probe_lines, fingers
