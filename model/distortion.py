@@ -103,11 +103,17 @@ def p1db_dbm(emf, output, offset):
     """Available input power where the fundamental's gain is 1 dB down."""
     first, _ = taylor(emf, output, offset)
     transfer = CubicSpline(emf, output)
+    target = 10 ** (-1 / 20)
 
-    def compression(amplitude):
-        return 20 * np.log10(fundamental(transfer, amplitude) / (first * amplitude)) + 1
+    def relative_gain(amplitude):
+        return fundamental(transfer, amplitude) / (first * amplitude) - target
 
-    low, high = 1e-3 * emf[-1], emf[-1]
-    if compression(high) > 0:
+    amplitudes = np.geomspace(1e-3 * emf[-1], emf[-1], 400)
+    below = [amplitude for amplitude in amplitudes if relative_gain(amplitude) <= 0]
+    if not below:
         raise ModelError("the transfer does not compress by 1 dB within its sweep")
-    return available_dbm(brentq(compression, low, high, xtol=1e-9), DIFFERENTIAL_SOURCE)
+    index = int(np.searchsorted(amplitudes, below[0]))
+    if index == 0:
+        raise ModelError("the transfer is compressed by 1 dB at the smallest input")
+    amplitude = brentq(relative_gain, amplitudes[index - 1], amplitudes[index], xtol=1e-12)
+    return available_dbm(amplitude, DIFFERENTIAL_SOURCE)

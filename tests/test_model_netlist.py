@@ -1,0 +1,97 @@
+from pathlib import Path
+
+import pytest
+
+from model import netlist
+from model.errors import ModelError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def elements(cut, block):
+    return {line.split()[0]: line for line in cut[block]}
+
+
+def test_extracted_core_is_cut_into_blocks():
+    subcircuits = netlist.read_subcircuits(CASES / "model_core_extracted.spice")
+    _, body = netlist.flatten("lna_core", subcircuits)
+    cut = netlist.cut_blocks(body)
+
+    pair = elements(cut, "block_input_pair")
+    bleeder = elements(cut, "block_bleeder")
+    output = elements(cut, "block_output")
+    assert set(pair) == {"X1", "X2", "X3", "X4", "X6", "X7", "X8", "X9",
+                         "Cw0", "Cw1", "Cw5", "Cw6", "Cw9"}
+    assert set(bleeder) == {"X10", "X11", "X12", "X13", "X14", "X15", "Cw2"}
+    assert set(output) == {"X16", "X17", "X18", "X19", "Cw3", "Cw4"}
+
+    # the bleeder's coupling inputs keep their port names, and a capacitance
+    # to a net of no block goes to ground
+    assert bleeder["X12"].split()[1:3] == ["xbleeder_g5", "blp"]
+    assert bleeder["Cw2"].split()[1:3] == ["xbleeder_g5", "0"]
+    assert pair["Cw1"].split()[1:3] == ["inp", "inn"]
+    assert pair["Cw9"].split()[1:3] == ["inp", "0"]
+    assert output["Cw4"].split()[1:3] == ["outp", "0"]
+
+
+def test_capacitance_across_joined_nets_is_dropped():
+    body = ["Cw8 blp inn 2e-15", "X1 inp xpair_gp xp vss sg13_lv_nmos w=2.25u l=0.13u"]
+    cut = netlist.cut_blocks(body)
+    assert all("Cw8" not in line for lines in cut.values() for line in lines)
+
+
+def test_schematic_core_names_nets_as_extraction_does():
+    subcircuits = netlist.read_subcircuits(CASES / "model_core_schematic.spice")
+    _, body = netlist.flatten("lna_core", subcircuits)
+    cut = netlist.cut_blocks(body)
+    pair = elements(cut, "block_input_pair")
+    assert pair["xxpair_xm1"].split()[1:5] == ["xp", "xpair_gp", "inp", "vss"]
+    assert elements(cut, "block_bleeder")["xxbleeder_xcb2"].split()[1:3] == ["xbleeder_g6", "bln"]
+    assert set(elements(cut, "block_output")) == {
+        "xxcascode_xm3", "xxcascode_xm4", "xxload_xrl1", "xxload_xrl2"}
+
+
+def test_probes_count_devices():
+    subcircuits = netlist.read_subcircuits(CASES / "model_core_extracted.spice")
+    cut = netlist.cut_blocks(netlist.flatten("lna_core", subcircuits)[1])
+    lines, fingers = netlist.probes(cut)
+    assert fingers == {"m1": 2, "m5": 1}
+    assert "w=2.25u l=0.13u pre_layout=0" in lines
+
+    subcircuits = netlist.read_subcircuits(CASES / "model_core_schematic.spice")
+    cut = netlist.cut_blocks(netlist.flatten("lna_core", subcircuits)[1])
+    lines, fingers = netlist.probes(cut)
+    assert fingers == {"m1": 1, "m5": 1}
+    assert "w=108u l=0.13u ng=48" in lines
+
+
+def test_device_across_blocks_is_refused():
+    with pytest.raises(ModelError, match="joins nets of different blocks"):
+        netlist.cut_blocks(["X1 inp outp vss rppd w=0.5u l=38u"])
+
+
+def test_device_reaching_a_foreign_net_is_refused():
+    with pytest.raises(ModelError, match="not a port"):
+        netlist.cut_blocks(["X1 xp xpair_gp inp xbias_nb sg13_lv_nmos w=2.25u l=0.13u"])
+
+
+def test_garbled_element_is_refused():
+    with pytest.raises(ModelError, match="cannot read"):
+        netlist.cut_blocks(["X1 inp"])
+
+
+def test_missing_netlist_and_core_are_refused(tmp_path):
+    with pytest.raises(ModelError, match="not found"):
+        netlist.write_blocks(tmp_path / "missing.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
+    with pytest.raises(ModelError, match="no subcircuit lna_core"):
+        netlist.write_blocks(other)
+
+
+def test_core_without_a_block_is_refused(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt lna_core inp inn outp outn blp bln iref en vdd vss\n"
+                    "X1 inp xpair_gp xp vss sg13_lv_nmos w=2.25u l=0.13u\n.ends lna_core\n")
+    with pytest.raises(ModelError, match="no device of block_bleeder"):
+        netlist.write_blocks(core)
