@@ -88,3 +88,18 @@ Fault build lost to a shared temporary file
 -------------------------------------------
 
 The two circuit faults build their layouts at the same time. The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder (``ntap1_code_pre.py`` and the like) and deletes them after loading, so one run removed a file that the other was loading, the library was not registered, and ``make layout`` failed in one of the two fault builds on a CI run. Four copies running ``make layout`` together failed once in twelve runs. Every KLayout run in the Makefile now gets its own temporary folder under build/tmp, and the same test passed 24 runs in 24.
+
+Model blocks on their schematics read high against the drawn core
+-----------------------------------------------------------------
+
+The first model ran each block on its own schematic, with the wiring capacitance of the extracted core added at its nets and the devices set to ``pre_layout=0``, as the extracted devices are, so that the wiring was not counted twice. At tt its gain read 0.29 dB high at 0.3 GHz and 0.50 dB high at 2.7 GHz, and its NF up to 0.23 dB low, against the whole extracted LNA (``signoff sim signoff/lna.toml model --corner tt``). The cross-coupling ratio A carries most of it, because Cgs of a 48-finger schematic device at ``pre_layout=0`` is not that of 48 extracted one-finger devices. The blocks are now cut out of the extracted netlist itself by their labelled nets, every finger kept, and the model agrees within 0.02 dB in NF and gain at tt.
+
+Noise and ac sweeps on different frequencies
+--------------------------------------------
+
+ngspice steps a decade sweep differently in .noise and in .ac (306.988 against 306.999 MHz for the second point of ``dec 100 300meg 5g``), so the model refused to combine the blocks' admittances with their noise. Every model run now uses the same linear sweep, 0.3 to 5 GHz in 50 MHz steps, which both analyses step alike.
+
+Large-signal transfer with the drains held
+------------------------------------------
+
+The first composed transfer took the pair's and bleeder's currents with their drains held at the operating XP, and drove the cascode with an ideal current. Past about three times IL on the conducting side, that current pulled the cascode's output below ground, so the compression point came from a circuit that cannot exist. The pair's and bleeder's currents are now swept against their drain voltage as well, and at each input offset the model solves the current at which the cascode's source voltage and the front's current agree, with the cut-off side held at zero current.

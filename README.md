@@ -116,6 +116,30 @@ Open items, unmet rows and parts not yet built are listed in signoff/pending, wh
 
 The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins (100 pF in the tran bench, so that they charge within the turn-on). The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
 
+## System model
+
+The model predicts the gain, match, noise figure and third-order error for a receiver's budget (`python3 -m model`, the command bench `model` of signoff/lna.toml). It takes every coefficient from block runs that it makes at the corner that signoff hands it, on the netlist that signoff hands it, which is the extracted core in a sign-off run. At each corner it runs, one ngspice at a time:
+
+1. The whole LNA as transistors, with the chokes and the fixture of the benches (model/decks/lna.sp): the operating point, the pin-to-pin gain, and the pin noise figure from .noise, de-embedded by the pad as the noise bench does.
+2. The blocks, cut out of the core's netlist by their labelled nets (model/netlist.py). Every extracted finger stays a device, and each wiring capacitance goes to exactly one block: to the first that holds both of its nets, or else to ground in the first that holds one. A schematic core is flattened one level, which names its inner nets as extraction does (xpair_gp), so the same cut applies.
+3. Each block at the whole LNA's operating point, every port held by a source at its node voltage (model/decks/blocks.sp and the three transfer decks).
+
+| Coefficient | Block | Run | How it is taken |
+|---|---|---|---|
+| gm1, gm5 | input pair, bleeder | blocks, op | gm of a copy of one M1 (M5) device times the count of such devices |
+| A, A5 | input pair, bleeder | blocks, ac | gate voltage over the opposite input's, with a differential drive |
+| input, reverse, forward and output admittances | input pair, bleeder, output (cascode, rsil loads, mixer gates) | blocks, ac | currents in the holding sources, 0.3 to 5 GHz, with the inputs and then the drains driven differentially |
+| choke admittance | lna_choke | blocks, ac | current per volt of the coil model; its noise is 4kT Re(Y) |
+| noise densities | input pair, bleeder, output | blocks, noise | short-circuit current at the drains (pair, bleeder), and at the cascode's source and drain (output), every port held |
+| dc transfers | input pair, bleeder | transfer_pair, transfer_bleeder | drain and source current against the input's offset (-150 to 150 mV, 1 mV steps) and the drain voltage (0 to 0.8 V, 25 mV steps); the bias net moves the gate by A (A5, at 1.8 GHz) times the opposite input, because the coupling caps are open at dc |
+| dc transfer | output | transfer_cascode | source and output voltage against the current drawn from the cascode's source, 0 to 8 IL |
+
+The small-signal model is the differential half circuit of three nodes (pin, x, output) in model/lna.py. The pin sees the 50 ohm source, the choke, the pair's input and the opposite bleeder's coupling cap, and x sees the transconductance `G = gm1 (1 + A) + gm5 A5` taken as the pair's and bleeder's measured drain currents. The noise factor is one plus the sum of each block's noise through its transfer to the output, over the source's. The pair's channel noise leaves x and enters the pin, so the pin's response cancels part of it, and the cascode's noise is split from the load's as the part that reaches its source.
+
+The large-signal model (model/distortion.py) is memoryless. Each pin moves by v and the other by -v, as the balun holds the pins' common mode. At each v the current drawn from x is the one at which the cascode's source voltage and the pair's less the bleeder's current agree, and a branch that no positive current satisfies has cut off and sits at its zero-current output. The source's EMF follows from v and the differential current through 50 ohm per side. IIP3 comes from the first- and third-order coefficients of an odd polynomial fitted to the composed transfer within 20 mV of offset, as `sqrt(4/3 |a1/a3|)` of EMF per tone, in dBm available from 100 ohm at the pins. The input 1 dB compression point is taken from the fundamental of the composed transfer itself, so the cut-off of a load branch shows in it.
+
+The model bench prints iip3_dbm, p1db_dbm, nf_error_db (the largest |NF(model) - NF(transistors)| from 0.7 to 2.7 GHz), gain_error_db over the same band, and the coefficients at 1.8 GHz. It writes model_nf.dat (model and transistor NF and gain, model S11) in its run folder. The half circuit assumes that the two sides are equal, so a slip on one side shows as a disagreement with the transistors. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small, and the nf_model row catches it.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. Until the model exists, `signoff run signoff/lna.toml` ends SIGNOFF OPEN.
