@@ -24,7 +24,8 @@ def _differential(path, positive, negative, what):
     return difference
 
 
-def _pin_noise_figure(path):
+def pin_noise_figure(path):
+    """Noise figure at the pins against frequency, the pad taken off."""
     frequency, columns = read_table(path, ["inoise_spectrum"])
     spectrum = require_real(path, "inoise_spectrum", columns["inoise_spectrum"])
     try:
@@ -34,15 +35,19 @@ def _pin_noise_figure(path):
     return frequency, noise.deembed_pad(figure, PAD_LOSS_DB)
 
 
-def post_ac(directory):
+def differential_gain(directory):
+    """Differential voltage gain at the pins against frequency, in dB."""
     path = Path(directory) / "ac.dat"
     names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)"]
     frequency, columns = read_table(path, names)
 
     output = _differential(path, columns["v(outp)"], columns["v(outn)"], "output")
     source = _differential(path, columns["v(inp)"], columns["v(inn)"], "input")
-    gain = 20 * np.log10(abs(output) / abs(source))
+    return frequency, 20 * np.log10(abs(output) / abs(source))
 
+
+def post_ac(directory):
+    frequency, gain = differential_gain(directory)
     figures = {
         "gain_min_db": band.worst(frequency, gain, BAND_START, BAND_STOP, "min"),
         "gain_0g7_db": band.value_at(frequency, gain, BAND_START),
@@ -53,7 +58,7 @@ def post_ac(directory):
 
 
 def post_noise(directory):
-    frequency, figure = _pin_noise_figure(Path(directory) / "noise.dat")
+    frequency, figure = pin_noise_figure(Path(directory) / "noise.dat")
     figures = {
         "nf_max_db": band.worst(frequency, figure, NOISE_BAND_START, BAND_STOP, "max"),
         "nf_band_max_db": band.worst(frequency, figure, BAND_START, BAND_STOP, "max"),
@@ -64,12 +69,17 @@ def post_noise(directory):
     return figures, []
 
 
-def post_sparam(directory):
+def differential_s(directory):
+    """Differential-mode two-port S against frequency, shaped (n, 2, 2)."""
     path = Path(directory) / "sparam.dat"
     names = [sparam.single_ended_name(row, column) for row in range(1, 5) for column in range(1, 5)]
     frequency, columns = read_table(path, names)
+    return frequency, sparam.differential(frequency, sparam.assemble(columns))
 
-    sdd = sparam.differential(frequency, sparam.assemble(columns))
+
+def post_sparam(directory):
+    path = Path(directory) / "sparam.dat"
+    frequency, sdd = differential_s(directory)
     k, delta = sparam.rollett(sdd)
     if np.any(np.isnan(k)):
         raise MeasureError(f"{path}: Rollett K undefined where Sdd12 Sdd21 vanishes")
@@ -135,8 +145,8 @@ def post_tran(directory, tone):
 
 def post_bleeder(directory):
     directory = Path(directory)
-    product_frequency, product = _pin_noise_figure(directory / "bleeder_product.dat")
-    grounded_frequency, grounded = _pin_noise_figure(directory / "bleeder_grounded.dat")
+    product_frequency, product = pin_noise_figure(directory / "bleeder_product.dat")
+    grounded_frequency, grounded = pin_noise_figure(directory / "bleeder_grounded.dat")
     supply_path = directory / "bleeder_supply.dat"
     supply = read_point(supply_path, ["i(vddproduct)", "i(vddgrounded)"])
 
