@@ -129,10 +129,13 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | `make test` | runs the measurement tests only |
 | `make crossings` | runs the op, ac, noise and sparam benches at the corner crossings and records them in runs/crossings.txt |
 | `make breakdown` | splits F - 1 at the pins by block at tt and fast_hot and records it in runs/noise_breakdown.txt |
+| `make plots` | runs the ac, noise, sparam and model benches at the five corners of the specification, records them in runs/plots.txt and draws the datasheet's plots into doc/ |
 | `make sweep` | runs about forty bleeder and load variants, on copies of the blocks under build/sweep, and records them with the chosen point in runs/sweep.txt |
 
 `bash .ci/run` installs the packages, runs `make check`, and prints signoff/pending and its own run time.
 
 ## Documents
+
+doc/datasheet.rst is the datasheet of the IP, with its ports, operating conditions, figures and plots.
 
 doc/design_review.rst holds the design review findings and the run that covers each. doc/failures.rst records each design failure met so far with its cause and fix.
