@@ -33,7 +33,8 @@ def main():
     corner = simulate.environment()
     directory = Path(corner["SIGNOFF_DIR"])
     temperature = float(corner["SIGNOFF_TEMP"])
-    fingers = simulate.prepare(directory, corner["SIGNOFF_HEADER"], corner["SIGNOFF_NETLIST"])
+    fingers, bleeder_sign = simulate.prepare(directory, corner["SIGNOFF_HEADER"],
+                                             corner["SIGNOFF_NETLIST"])
 
     # the whole lna: operating point, gain and noise as transistors
     simulate.run(directory, "lna")
@@ -42,13 +43,15 @@ def main():
     # blocks at that operating point
     simulate.write_bias(directory, vars(point))
     simulate.run(directory, "blocks")
-    coefficients = blocks.read_blocks(directory, fingers)
+    coefficients = blocks.read_blocks(directory, fingers, bleeder_sign)
 
     centre = int(np.argmin(abs(coefficients.frequency - BAND_CENTER)))
-    coupling = abs(coefficients.coupling[centre])
-    bleeder_coupling = abs(coefficients.bleeder_coupling[centre])
+    # signed, so that a gate coupled to its own input moves with it
+    coupling = coefficients.coupling[centre].real
+    bleeder_coupling = coefficients.bleeder_coupling[centre].real
     simulate.write_bias(directory, {**vars(point), "coupling": coupling,
                                     "bleeder_coupling": bleeder_coupling,
+                                    "bleeder_sign": bleeder_sign,
                                     "branch_current": coefficients.il})
     for deck in ["transfer_pair", "transfer_bleeder", "transfer_cascode"]:
         simulate.run(directory, deck)
@@ -76,11 +79,23 @@ def main():
         comments="",
     )
 
+    iip3, iip3_spread = distortion.iip3_dbm(emf, output, offset)
+    first, _ = distortion.taylor(emf, output, offset)
+
+    # the half circuit from the n side's blocks, which a symmetric core makes equal
+    other = lna.small_signal(blocks.read_blocks(directory, fingers, bleeder_sign, side="n"),
+                             temperature)
+    sides = max(abs(model.noise_figure_db - other.noise_figure_db)[band_points].max(),
+                abs(model.gain_db - other.gain_db)[band_points].max())
+
     figures = {
-        "iip3_dbm": distortion.iip3_dbm(emf, output, offset),
+        "iip3_dbm": iip3,
+        "iip3_fit_spread_db": iip3_spread,
         "p1db_dbm": distortion.p1db_dbm(emf, output, offset),
         "nf_error_db": abs(error[band_points]).max(),
         "gain_error_db": abs((model.gain_db - transistor_gain)[band_points]).max(),
+        "transfer_gain_error_db": abs(20 * np.log10(abs(first) / model.emf_gain[centre])),
+        "side_difference_db": sides,
         "nf_1g8_db": band.value_at(frequency, model.noise_figure_db, BAND_CENTER),
         "s11_max_db": model.s11_db[band_points].max(),
         "gm1_ms": 1e3 * coefficients.gm1,

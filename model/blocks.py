@@ -61,6 +61,9 @@ class Blocks:
     cascode_noise: np.ndarray
     output_noise: np.ndarray
 
+    # -1 where each bleeder couples to the opposite input, +1 to its own
+    bleeder_sign: int = -1
+
     @property
     def pair_transconductance(self):
         """gm1 (1 + A), as the drains see it."""
@@ -68,8 +71,8 @@ class Blocks:
 
     @property
     def bleeder_transconductance(self):
-        """gm5 A5, from the opposite input."""
-        return self.bleeder_forward
+        """gm5 A5, referred to this side's pin."""
+        return -self.bleeder_sign * self.bleeder_forward
 
 
 @dataclass(frozen=True)
@@ -91,7 +94,8 @@ class Transfers:
     cascode_output: np.ndarray
 
 
-OP_NAMES = ["v(inp)", "v(xcore.xp)", "v(outp)", "v(xcore.vbn)", "v(xcore.vbp)", "v(xcore.vcas)"]
+OP_NAMES = ["v(inp)", "v(xdut.xcore.xp)", "v(outp)", "v(xdut.xcore.vbn)", "v(xdut.xcore.vbp)",
+            "v(xdut.xcore.vcas)"]
 
 
 def read_operating_point(directory):
@@ -110,22 +114,41 @@ def _noise(directory, name, frequency):
     return density**2
 
 
-def read_blocks(directory, fingers):
+# each side's names in the block runs, p first
+SIDE_NAMES = [
+    ("i(vpa_inp)", "i(vpa_inn)"), ("i(vpa_xp)", "i(vpa_xn)"),
+    ("v(xpa.xpair_gp)", "v(xpa.xpair_gn)"), ("i(vpb_inp)", "i(vpb_inn)"),
+    ("i(vpb_xp)", "i(vpb_xn)"), ("i(vba_blp)", "i(vba_bln)"), ("i(vba_xp)", "i(vba_xn)"),
+    ("v(xba.xbleeder_g5)", "v(xba.xbleeder_g6)"), ("i(vbb_blp)", "i(vbb_bln)"),
+    ("i(vbb_xp)", "i(vbb_xn)"), ("i(vca_xp)", "i(vca_xn)"), ("i(vca_outp)", "i(vca_outn)"),
+    ("i(vcb_xp)", "i(vcb_xn)"), ("i(vcb_outp)", "i(vcb_outn)"),
+]
+
+
+def read_blocks(directory, fingers, bleeder_sign, side="p"):
+    """The coefficients of one side's half circuit.
+
+    The n side is driven with -1, so its responses are negated to stand in
+    the p side's place; a symmetric block gives both sides the same.
+    """
     directory = Path(directory)
     point = read_point(directory / "blocks_op.dat", ["gm1_finger", "gm5_finger", "i1", "i5", "il"])
-    names = ["i(vpa_inp)", "i(vpa_xp)", "v(xpa.xpair_gp)", "i(vpb_inp)", "i(vpb_xp)",
-             "i(vba_blp)", "i(vba_xp)", "v(xba.xbleeder_g5)", "i(vbb_blp)", "i(vbb_xp)",
-             "i(vca_xp)", "i(vca_outp)", "i(vcb_xp)", "i(vcb_outp)", "i(vch)"]
-    frequency, ac = read_table(directory / "blocks_ac.dat", names)
-    for name, values in ac.items():
+    path = directory / ("blocks_ac.dat" if side == "p" else "blocks_ac_n.dat")
+    names = [pair[0 if side == "p" else 1] for pair in SIDE_NAMES]
+    frequency, ac = read_table(path, names)
+    _, choke = read_table(directory / "blocks_ac.dat", ["i(vch)"])
+    for name, values in [*ac.items(), ("i(vch)", choke["i(vch)"])]:
         if not np.iscomplexobj(values) or np.any(~np.isfinite(values)):
-            raise ModelError(f"{directory / 'blocks_ac.dat'}: {name} is not a finite complex sweep")
+            raise ModelError(f"{path}: {name} is not a finite complex sweep")
+    sign = 1 if side == "p" else -1
+    response = {p: sign * ac[name] for (p, _), name in zip(SIDE_NAMES, names)}
 
     # a source's current flows into its positive node, so the current into
     # the block at a held port is minus the source's
     def into(name):
-        return -ac[name]
+        return -response[name]
 
+    suffix = "" if side == "p" else "_n"
     return Blocks(
         frequency=frequency,
         gm1=fingers["m1"] * float(point["gm1_finger"]),
@@ -133,17 +156,18 @@ def read_blocks(directory, fingers):
         i1=float(point["i1"]), i5=abs(float(point["i5"])), il=float(point["il"]),
         pair_input=into("i(vpa_inp)"), pair_forward=into("i(vpa_xp)"),
         pair_reverse=into("i(vpb_inp)"), pair_output=into("i(vpb_xp)"),
-        coupling=-ac["v(xpa.xpair_gp)"],
+        coupling=-response["v(xpa.xpair_gp)"],
         bleeder_input=into("i(vba_blp)"), bleeder_forward=into("i(vba_xp)"),
         bleeder_reverse=into("i(vbb_blp)"), bleeder_output=into("i(vbb_xp)"),
-        bleeder_coupling=ac["v(xba.xbleeder_g5)"],
+        bleeder_coupling=response["v(xba.xbleeder_g5)"],
         cascode_input=into("i(vca_xp)"), cascode_forward=into("i(vca_outp)"),
         cascode_reverse=into("i(vcb_xp)"), cascode_output=into("i(vcb_outp)"),
-        choke=into("i(vch)"),
-        pair_noise=_noise(directory, "pair", frequency),
-        bleeder_noise=_noise(directory, "bleeder", frequency),
-        cascode_noise=_noise(directory, "cascode", frequency),
-        output_noise=_noise(directory, "output", frequency),
+        choke=-choke["i(vch)"],
+        pair_noise=_noise(directory, f"pair{suffix}", frequency),
+        bleeder_noise=_noise(directory, f"bleeder{suffix}", frequency),
+        cascode_noise=_noise(directory, f"cascode{suffix}", frequency),
+        output_noise=_noise(directory, f"output{suffix}", frequency),
+        bleeder_sign=bleeder_sign,
     )
 
 

@@ -13,9 +13,9 @@ OFFSETS = np.round(np.arange(-150, 151) * 1e-3, 9)
 DRAIN_VOLTAGES = np.round(np.arange(33) * 0.025, 9)
 
 # per-side input offset over which the third-order coefficient is fitted,
-# well inside the cut-off of a load branch
+# well inside the cut-off of a load branch, and the polynomial degrees tried
 FIT_OFFSET = 0.020
-FIT_DEGREE = 9
+FIT_DEGREES = (7, 9)
 
 
 def composed(transfers):
@@ -48,18 +48,27 @@ def composed(transfers):
         voltage = np.clip(source(drawn), low, high)
         return drawn - branch(voltage)[columns, columns]
 
-    # bisection for every offset at once; the excess rises with the current
+    # the current at which the cascode's source reaches ground ends the
+    # range. an offset whose front would draw more has clipped, and is held
+    # there, as the tables hold no x below ground
+    if transfers.cascode_source[-1] < 0:
+        ceiling = float(np.interp(0.0, transfers.cascode_source[::-1], current[::-1]))
+    else:
+        ceiling = current[-1]
     bottom = np.zeros(len(offset))
-    top = np.full(len(offset), current[-1])
-    if np.any(excess(top) <= 0):
+    top = np.full(len(offset), ceiling)
+    clipped = excess(top) <= 0
+    if np.any(clipped) and ceiling == current[-1]:
         raise ModelError("the branch current runs past the cascode's sweep")
+
+    # bisection for every offset at once; the excess rises with the current
     cut_off = excess(bottom) >= 0
     for _ in range(60):
         middle = (bottom + top) / 2
         rising = excess(middle) > 0
         top = np.where(rising, middle, top)
         bottom = np.where(rising, bottom, middle)
-    drawn = np.where(cut_off, 0.0, (bottom + top) / 2)
+    drawn = np.where(cut_off, 0.0, np.where(clipped, ceiling, (bottom + top) / 2))
 
     voltage = np.clip(source(drawn), low, high)
     pair_source = source_current(voltage)[columns, columns]
@@ -77,12 +86,12 @@ def composed(transfers):
     return emf, side_output - side_output[mirrored], offset
 
 
-def taylor(emf, output, offset):
+def taylor(emf, output, offset, degree=FIT_DEGREES[-1]):
     """First- and third-order coefficients of the odd composed transfer."""
     near = abs(offset) <= FIT_OFFSET + 1e-12
-    if near.sum() < 2 * FIT_DEGREE:
+    if near.sum() < 2 * degree:
         raise ModelError("too few points in the fit range")
-    powers = np.arange(1, FIT_DEGREE + 1, 2)
+    powers = np.arange(1, degree + 1, 2)
     scale = emf[near].max()
     basis = (emf[near, None] / scale) ** powers
     coefficients = np.linalg.lstsq(basis, output[near], rcond=None)[0] / scale**powers
@@ -90,8 +99,16 @@ def taylor(emf, output, offset):
 
 
 def iip3_dbm(emf, output, offset):
-    first, third = taylor(emf, output, offset)
-    return available_dbm(intercept_amplitude(first, third), DIFFERENTIAL_SOURCE)
+    """IIP3 and the spread between the fits of each degree.
+
+    Where the third-order coefficient nearly cancels, its fit depends on the
+    degree, so the lowest of the fits' IIP3 is taken.
+    """
+    figures = []
+    for degree in FIT_DEGREES:
+        first, third = taylor(emf, output, offset, degree)
+        figures.append(available_dbm(intercept_amplitude(first, third), DIFFERENTIAL_SOURCE))
+    return min(figures), max(figures) - min(figures)
 
 
 def fundamental(transfer, amplitude, points=256):

@@ -14,6 +14,7 @@ class SmallSignal:
     frequency: np.ndarray
     transconductance: np.ndarray
     gain_db: np.ndarray
+    emf_gain: np.ndarray
     s11_db: np.ndarray
     noise_figure_db: np.ndarray
     noise_parts: dict
@@ -30,15 +31,16 @@ def admittance(blocks, source=True):
     In differential mode the bleeder that loads a pin is the opposite side's,
     whose coupling input sits at this pin's voltage and whose drain is at
     minus this side's x, and this side's bleeder sees minus the pin voltage.
+    A top level that coupled each bleeder to its own input flips both signs.
     """
     count = len(blocks.frequency)
     matrix = np.zeros((count, 3, 3), dtype=complex)
 
-    # pin: source, choke, pair input, the opposite bleeder's coupling cap
+    # pin: source, choke, pair input, a bleeder's coupling cap
     if source:
         matrix[:, PIN, PIN] += 1 / SOURCE_RESISTANCE
     matrix[:, PIN, PIN] += blocks.choke + blocks.pair_input + blocks.bleeder_input
-    matrix[:, PIN, DRAIN] += blocks.pair_reverse - blocks.bleeder_reverse
+    matrix[:, PIN, DRAIN] += blocks.pair_reverse + blocks.bleeder_sign * blocks.bleeder_reverse
 
     # x: the drains of the pair and bleeder, the cascode's source
     matrix[:, DRAIN, PIN] += -transconductance(blocks)
@@ -94,6 +96,9 @@ def small_signal(blocks, temperature):
         frequency=blocks.frequency,
         transconductance=transconductance(blocks),
         gain_db=20 * np.log10(abs(gain)),
+        # a differential emf e drives each pin's norton source with e / 2 Rs,
+        # and the differential output is twice the half circuit's
+        emf_gain=abs(impedance[:, OUTPUT, PIN]) / SOURCE_RESISTANCE,
         s11_db=20 * np.log10(abs(reflection)),
         noise_figure_db=10 * np.log10(factor),
         noise_parts=parts,

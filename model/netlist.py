@@ -2,8 +2,6 @@ from pathlib import Path
 
 from model.errors import ModelError
 
-# the top level joins the bleeder's coupling caps to the opposite inputs
-TOP_LEVEL = {"blp": "inn", "bln": "inp"}
 SIGNAL_NETS = {"inp", "inn", "xp", "xn", "outp", "outn",
                "xpair_gp", "xpair_gn", "xbleeder_g5", "xbleeder_g6"}
 
@@ -18,16 +16,54 @@ class Block:
         self.nets = nets
 
 
-# first match wins, so the back end takes only what the pair and bleeder leave
-BLOCKS = [
-    Block("block_input_pair", ["inp", "inn", "xp", "xn", "vbn", "vss"],
-          {net: net for net in ["inp", "inn", "xp", "xn", "xpair_gp", "xpair_gn"]}),
-    Block("block_bleeder", ["xp", "xn", "blp", "bln", "vbp", "vdd"],
-          {"xp": "xp", "xn": "xn", "inn": "blp", "inp": "bln",
-           "xbleeder_g5": "xbleeder_g5", "xbleeder_g6": "xbleeder_g6"}),
-    Block("block_output", ["xp", "xn", "outp", "outn", "vcas", "vdd", "vss"],
-          {net: net for net in ["xp", "xn", "outp", "outn"]}),
-]
+
+
+def blocks_for(joins):
+    """The blocks, first match first, so the back end takes only what the
+    pair and bleeder leave. The bleeder's coupling ports are named by the
+    inputs that the top level joins them to."""
+    bleeder = {"xp": "xp", "xn": "xn", joins["blp"]: "blp", joins["bln"]: "bln",
+               "xbleeder_g5": "xbleeder_g5", "xbleeder_g6": "xbleeder_g6"}
+    return [
+        Block("block_input_pair", ["inp", "inn", "xp", "xn", "vbn", "vss"],
+              {net: net for net in ["inp", "inn", "xp", "xn", "xpair_gp", "xpair_gn"]}),
+        Block("block_bleeder", ["xp", "xn", "blp", "bln", "vbp", "vdd"], bleeder),
+        Block("block_output", ["xp", "xn", "outp", "outn", "vcas", "vdd", "vss"],
+              {net: net for net in ["xp", "xn", "outp", "outn"]}),
+    ]
+
+
+def read_top(path, core_ports):
+    """The lna top level: its text, and the top net that each core port joins.
+
+    Returns (text, joins, bleeder_sign), where the sign is -1 when each
+    bleeder's coupling cap reaches the opposite input and +1 when it reaches
+    its own.
+    """
+    subcircuits = read_subcircuits(path)
+    if "lna" not in subcircuits:
+        raise ModelError(f"{path}: no subcircuit lna")
+    ports, body = subcircuits["lna"]
+    cores = [line for line in body if split(line)[2].lower() == "lna_core"]
+    if len(cores) != 1 or split(cores[0])[0].lower() != "xcore":
+        raise ModelError(f"{path}: the lna top must hold one lna_core, named xcore")
+    nodes = split(cores[0])[1]
+    if len(nodes) != len(core_ports):
+        raise ModelError(f"{path}: xcore has {len(nodes)} nodes for {len(core_ports)} ports")
+    joins = dict(zip(core_ports, nodes))
+
+    if any(joins.get(port) != port for port in ["inp", "inn", "outp", "outn"]):
+        raise ModelError(f"{path}: the core's inputs and outputs are not the top's")
+    couplings = (joins.get("blp"), joins.get("bln"))
+    if couplings == ("inn", "inp"):
+        sign = -1
+    elif couplings == ("inp", "inn"):
+        sign = 1
+    else:
+        raise ModelError(f"{path}: the bleeder's coupling caps join {couplings}, not the inputs")
+
+    text = "\n".join([f".subckt lna {' '.join(ports)}", *body, ".ends lna", ""])
+    return text, joins, sign
 
 
 def read_subcircuits(path):
@@ -93,7 +129,7 @@ def flatten(name, subcircuits):
     return ports, flat
 
 
-def cut_blocks(core_body):
+def cut_blocks(core_body, joins):
     """Sort the core's elements into the blocks of the half circuit.
 
     A device goes to the first block that holds all of its signal nets, and
@@ -102,18 +138,19 @@ def cut_blocks(core_body):
     net (bias, dummies, supplies) are left out, since every bias net is held
     by a source in the block runs.
     """
-    cut = {block.name: [] for block in BLOCKS}
+    blocks = blocks_for(joins)
+    cut = {block.name: [] for block in blocks}
     for line in core_body:
         element, nodes, model, parameters = split(line)
-        top = [TOP_LEVEL.get(node, node) for node in nodes]
+        top = [joins.get(node, node) for node in nodes]
         signal = {node for node in top if node in SIGNAL_NETS}
         if not signal or element.lower().startswith("r"):
             continue
 
         wiring = element.lower().startswith("c")
-        block = next((block for block in BLOCKS if signal <= block.nets.keys()), None)
+        block = next((block for block in blocks if signal <= block.nets.keys()), None)
         if block is None and wiring:
-            block = next(block for block in BLOCKS if signal & block.nets.keys())
+            block = next(block for block in blocks if signal & block.nets.keys())
         if block is None:
             raise ModelError(f"{element} joins nets of different blocks: {' '.join(nodes)}")
 
@@ -157,20 +194,22 @@ def probes(cut):
     return "\n".join(lines) + "\n", fingers
 
 
-def write_blocks(cells):
-    """The blocks cut from the core in a netlist, as subcircuits."""
+def write_blocks(cells, top):
+    """The blocks cut from the core in a netlist, as subcircuits, with the
+    probes and the lna top level that the decks use."""
     subcircuits = read_subcircuits(cells)
     if "lna_core" not in subcircuits:
         raise ModelError(f"{cells}: no subcircuit lna_core")
-    _, body = flatten("lna_core", subcircuits)
-    cut = cut_blocks(body)
+    core_ports, body = flatten("lna_core", subcircuits)
+    top_text, joins, sign = read_top(top, core_ports)
+    cut = cut_blocks(body, joins)
 
     text = []
-    for block in BLOCKS:
+    for block in blocks_for(joins):
         devices = [line for line in cut[block.name] if not line.lower().startswith("c")]
         if not devices:
             raise ModelError(f"{cells}: no device of {block.name} in lna_core")
         text += [f".subckt {block.name} {' '.join(block.ports)}", *cut[block.name],
                  f".ends {block.name}", ""]
     probe_lines, fingers = probes(cut)
-    return "\n".join(text), probe_lines, fingers
+    return "\n".join(text), probe_lines, fingers, top_text, sign

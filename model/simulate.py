@@ -21,11 +21,12 @@ def environment():
 
 def prepare(directory, header, cells):
     """Write the files that every model deck includes, and return how many
-    devices make up m1 and m5."""
+    devices make up m1 and m5, and the sign of the bleeder's coupling."""
     directory = Path(directory)
-    blocks, probes, fingers = netlist.write_blocks(cells)
+    blocks, probes, fingers, top, sign = netlist.write_blocks(cells, ROOT / "circuits" / "lna.spice")
     (directory / "blocks.spice").write_text(blocks)
     (directory / "probes.spice").write_text(probes)
+    (directory / "top.spice").write_text(top)
 
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi = sorted(kit.glob("*.osdi"))
@@ -35,10 +36,10 @@ def prepare(directory, header, cells):
     init += [f"osdi {path}" for path in osdi]
     (directory / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    includes = [header, cells, directory / "blocks.spice", ROOT / "circuits" / "lna_choke.spice",
-                ROOT / "benches" / "fixture.spice"]
+    includes = [header, cells, directory / "blocks.spice", directory / "top.spice",
+                ROOT / "circuits" / "lna_choke.spice", ROOT / "benches" / "fixture.spice"]
     (directory / "model.spice").write_text("".join(f".include {path}\n" for path in includes))
-    return fingers
+    return fingers, sign
 
 
 def write_bias(directory, values):

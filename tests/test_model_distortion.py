@@ -25,7 +25,9 @@ def test_iip3_of_a_cubic():
     emf, output, offset = cubic(4.0, -0.5)
     amplitude = math.sqrt(4 / 3 * 4.0 / 0.5)
     expected = 10 * math.log10(amplitude**2 / (8 * 100) / 1e-3)
-    assert distortion.iip3_dbm(emf, output, offset) == pytest.approx(expected, abs=1e-6)
+    iip3, spread = distortion.iip3_dbm(emf, output, offset)
+    assert iip3 == pytest.approx(expected, abs=1e-6)
+    assert spread == pytest.approx(0, abs=1e-6)
 
 
 def test_p1db_of_a_cubic():
@@ -37,7 +39,7 @@ def test_p1db_of_a_cubic():
     amplitude = math.sqrt(4 / 3 * first / abs(third) * (1 - 10 ** (-1 / 20)))
     expected = 10 * math.log10(amplitude**2 / (8 * 100) / 1e-3)
     assert distortion.p1db_dbm(emf, output, offset) == pytest.approx(expected, abs=1e-3)
-    assert distortion.iip3_dbm(emf, output, offset) - expected == pytest.approx(9.64, abs=0.01)
+    assert distortion.iip3_dbm(emf, output, offset)[0] - expected == pytest.approx(9.64, abs=0.01)
 
 
 def test_p1db_needs_compression():
@@ -88,3 +90,15 @@ def test_composed_refuses_a_cascode_source_that_rises():
     rising = Transfers(**{**vars(transfers), "cascode_source": 0.1 + transfers.cascode_current})
     with pytest.raises(ModelError, match="does not fall"):
         distortion.composed(rising)
+
+
+def test_composed_clips_where_the_cascode_source_reaches_ground():
+    # a weak cascode: its source reaches ground at 2.4 mA, which the pair
+    # passes at large negative offsets
+    transfers = linear_transfers(cascode=0.004)
+    emf, output, offset = distortion.composed(transfers)
+    clipped = offset < -(2.4e-3 - 1e-3) / 0.03 - 1e-3
+    assert np.any(clipped)
+    side = 1.2 - 300.0 * 2.4e-3
+    index = int(np.argmin(offset))
+    assert output[index] == pytest.approx(-(1.2 - side), rel=1e-6)

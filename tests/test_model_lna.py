@@ -91,3 +91,12 @@ def test_bleeder_coupling_sign_matters():
     wrong_values = values[:3] + (-0.9,) + values[4:]
     wrong = lna.small_signal(ideal_blocks(*wrong_values), temperature=16.85)
     assert np.all(wrong.noise_figure_db > right.noise_figure_db + 0.1)
+
+
+def test_bleeder_coupled_to_its_own_input_subtracts():
+    gm1, coupling, gm5, bleeder_coupling = 17e-3, 0.85, 1.4e-3, 0.9
+    own = ideal_blocks(gm1, coupling, gm5, bleeder_coupling, 1.0, 1.0, 310.0)
+    own = Blocks(**{**vars(own), "bleeder_sign": 1})
+    model = lna.small_signal(own, temperature=27.0)
+    assert model.transconductance == pytest.approx(
+        np.full(2, gm1 * (1 + coupling) - gm5 * bleeder_coupling), rel=1e-12)

@@ -6,6 +6,9 @@ from model import netlist
 from model.errors import ModelError
 
 CASES = Path(__file__).parent / "cases"
+TOP = Path(__file__).parents[1] / "circuits" / "lna.spice"
+CORE_PORTS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "vss"]
+JOINS = {port: port for port in CORE_PORTS} | {"blp": "inn", "bln": "inp"}
 
 
 def elements(cut, block):
@@ -15,7 +18,7 @@ def elements(cut, block):
 def test_extracted_core_is_cut_into_blocks():
     subcircuits = netlist.read_subcircuits(CASES / "model_core_extracted.spice")
     _, body = netlist.flatten("lna_core", subcircuits)
-    cut = netlist.cut_blocks(body)
+    cut = netlist.cut_blocks(body, JOINS)
 
     pair = elements(cut, "block_input_pair")
     bleeder = elements(cut, "block_bleeder")
@@ -36,14 +39,14 @@ def test_extracted_core_is_cut_into_blocks():
 
 def test_capacitance_across_joined_nets_is_dropped():
     body = ["Cw8 blp inn 2e-15", "X1 inp xpair_gp xp vss sg13_lv_nmos w=2.25u l=0.13u"]
-    cut = netlist.cut_blocks(body)
+    cut = netlist.cut_blocks(body, JOINS)
     assert all("Cw8" not in line for lines in cut.values() for line in lines)
 
 
 def test_schematic_core_names_nets_as_extraction_does():
     subcircuits = netlist.read_subcircuits(CASES / "model_core_schematic.spice")
     _, body = netlist.flatten("lna_core", subcircuits)
-    cut = netlist.cut_blocks(body)
+    cut = netlist.cut_blocks(body, JOINS)
     pair = elements(cut, "block_input_pair")
     assert pair["xxpair_xm1"].split()[1:5] == ["xp", "xpair_gp", "inp", "vss"]
     assert elements(cut, "block_bleeder")["xxbleeder_xcb2"].split()[1:3] == ["xbleeder_g6", "bln"]
@@ -53,13 +56,13 @@ def test_schematic_core_names_nets_as_extraction_does():
 
 def test_probes_count_devices():
     subcircuits = netlist.read_subcircuits(CASES / "model_core_extracted.spice")
-    cut = netlist.cut_blocks(netlist.flatten("lna_core", subcircuits)[1])
+    cut = netlist.cut_blocks(netlist.flatten("lna_core", subcircuits)[1], JOINS)
     lines, fingers = netlist.probes(cut)
     assert fingers == {"m1": 2, "m5": 1}
     assert "w=2.25u l=0.13u pre_layout=0" in lines
 
     subcircuits = netlist.read_subcircuits(CASES / "model_core_schematic.spice")
-    cut = netlist.cut_blocks(netlist.flatten("lna_core", subcircuits)[1])
+    cut = netlist.cut_blocks(netlist.flatten("lna_core", subcircuits)[1], JOINS)
     lines, fingers = netlist.probes(cut)
     assert fingers == {"m1": 1, "m5": 1}
     assert "w=108u l=0.13u ng=48" in lines
@@ -67,26 +70,26 @@ def test_probes_count_devices():
 
 def test_device_across_blocks_is_refused():
     with pytest.raises(ModelError, match="joins nets of different blocks"):
-        netlist.cut_blocks(["X1 inp outp vss rppd w=0.5u l=38u"])
+        netlist.cut_blocks(["X1 inp outp vss rppd w=0.5u l=38u"], JOINS)
 
 
 def test_device_reaching_a_foreign_net_is_refused():
     with pytest.raises(ModelError, match="not a port"):
-        netlist.cut_blocks(["X1 xp xpair_gp inp xbias_nb sg13_lv_nmos w=2.25u l=0.13u"])
+        netlist.cut_blocks(["X1 xp xpair_gp inp xbias_nb sg13_lv_nmos w=2.25u l=0.13u"], JOINS)
 
 
 def test_garbled_element_is_refused():
     with pytest.raises(ModelError, match="cannot read"):
-        netlist.cut_blocks(["X1 inp"])
+        netlist.cut_blocks(["X1 inp"], JOINS)
 
 
 def test_missing_netlist_and_core_are_refused(tmp_path):
     with pytest.raises(ModelError, match="not found"):
-        netlist.write_blocks(tmp_path / "missing.spice")
+        netlist.write_blocks(tmp_path / "missing.spice", TOP)
     other = tmp_path / "other.spice"
     other.write_text(".subckt other a b\nr1 a b 1k\n.ends other\n")
     with pytest.raises(ModelError, match="no subcircuit lna_core"):
-        netlist.write_blocks(other)
+        netlist.write_blocks(other, TOP)
 
 
 def test_core_without_a_block_is_refused(tmp_path):
@@ -94,4 +97,33 @@ def test_core_without_a_block_is_refused(tmp_path):
     core.write_text(".subckt lna_core inp inn outp outn blp bln iref en vdd vss\n"
                     "X1 inp xpair_gp xp vss sg13_lv_nmos w=2.25u l=0.13u\n.ends lna_core\n")
     with pytest.raises(ModelError, match="no device of block_bleeder"):
-        netlist.write_blocks(core)
+        netlist.write_blocks(core, TOP)
+
+
+def test_top_level_joins_and_bleeder_sign(tmp_path):
+    text, joins, sign = netlist.read_top(TOP, CORE_PORTS)
+    assert joins["blp"] == "inn" and joins["bln"] == "inp"
+    assert sign == -1
+    assert text.startswith(".subckt lna ")
+
+    own = tmp_path / "lna.spice"
+    own.write_text(".subckt lna inp inn outp outn iref en vdd vss\n"
+                   "xcore inp inn outp outn inp inn iref en vdd vss lna_core\n.ends lna\n")
+    _, joins, sign = netlist.read_top(own, CORE_PORTS)
+    assert sign == 1
+
+    # the bleeder then takes its own input's name for its coupling port
+    cut = netlist.cut_blocks(["X12 xbleeder_g5 blp cap_cmim l=25.8u w=25.8u"], joins)
+    assert cut["block_bleeder"][0].split()[1:3] == ["xbleeder_g5", "blp"]
+
+
+def test_top_level_without_the_core_is_refused(tmp_path):
+    top = tmp_path / "lna.spice"
+    top.write_text(".subckt lna inp inn outp outn iref en vdd vss\n"
+                   "xother inp inn outp outn inn inp iref en vdd vss lna_core\n.ends lna\n")
+    with pytest.raises(ModelError, match="named xcore"):
+        netlist.read_top(top, CORE_PORTS)
+    top.write_text(".subckt lna inp inn outp outn iref en vdd vss\n"
+                   "xcore inp inn outp outn vdd inp iref en vdd vss lna_core\n.ends lna\n")
+    with pytest.raises(ModelError, match="coupling caps join"):
+        netlist.read_top(top, CORE_PORTS)

@@ -15,6 +15,7 @@ vpa_xn pa_xn 0 dc {v_x}
 vpa_vbn pa_vbn 0 dc {v_bn}
 xpa pa_inp pa_inn pa_xp pa_xn pa_vbn 0 block_input_pair
 hpa_sense pa_sense 0 vpa_xp 1
+hpa_sense_n pa_sense_n 0 vpa_xn 1
 
 * input pair, drains driven
 vpb_inp pb_inp 0 dc {v_in}
@@ -33,6 +34,7 @@ vba_vbp ba_vbp 0 dc {v_bp}
 vba_vdd ba_vdd 0 dc {vdd}
 xba ba_xp ba_xn ba_blp ba_bln ba_vbp ba_vdd block_bleeder
 hba_sense ba_sense 0 vba_xp 1
+hba_sense_n ba_sense_n 0 vba_xn 1
 
 * bleeder, drains driven
 vbb_blp bb_blp 0 dc {v_in}
@@ -55,6 +57,8 @@ xcamixerp ca_outp 0 mixer_gate
 xcamixern ca_outn 0 mixer_gate
 hca_sense_x ca_sense_x 0 vca_xp 1
 hca_sense_out ca_sense_out 0 vca_outp 1
+hca_sense_x_n ca_sense_x_n 0 vca_xn 1
+hca_sense_out_n ca_sense_out_n 0 vca_outn 1
 
 * cascode with its load and the mixer gates, outputs driven
 vcb_xp cb_xp 0 dc {v_x}
@@ -94,9 +98,11 @@ let il = i(vca_xp)
 wrdata blocks_op.dat gm1_finger gm5_finger i1 i5 il
 
 ac lin 95 300meg 5g
+* each side gives a half circuit, and the model compares the two
 wrdata blocks_ac.dat i(vpa_inp) i(vpa_xp) v(xpa.xpair_gp) i(vpb_inp) i(vpb_xp) i(vba_blp) i(vba_xp) v(xba.xbleeder_g5) i(vbb_blp) i(vbb_xp) i(vca_xp) i(vca_outp) i(vcb_xp) i(vcb_outp) i(vch)
+wrdata blocks_ac_n.dat i(vpa_inn) i(vpa_xn) v(xpa.xpair_gn) i(vpb_inn) i(vpb_xn) i(vba_bln) i(vba_xn) v(xba.xbleeder_g6) i(vbb_bln) i(vbb_xn) i(vca_xn) i(vca_outn) i(vcb_xn) i(vcb_outn)
 
-* short-circuit noise currents, one sensed port a run
+* short-circuit noise currents, one sensed port a run, p side then n side
 noise v(pa_sense) vpa_inp lin 95 300meg 5g
 setplot noise1
 wrdata noise_pair.dat onoise_spectrum
@@ -112,6 +118,22 @@ setplot ac1
 noise v(ca_sense_out) vca_xp lin 95 300meg 5g
 setplot noise7
 wrdata noise_output.dat onoise_spectrum
+setplot ac1
+noise v(pa_sense_n) vpa_inp lin 95 300meg 5g
+setplot noise9
+wrdata noise_pair_n.dat onoise_spectrum
+setplot ac1
+noise v(ba_sense_n) vba_blp lin 95 300meg 5g
+setplot noise11
+wrdata noise_bleeder_n.dat onoise_spectrum
+setplot ac1
+noise v(ca_sense_x_n) vca_xp lin 95 300meg 5g
+setplot noise13
+wrdata noise_cascode_n.dat onoise_spectrum
+setplot ac1
+noise v(ca_sense_out_n) vca_xp lin 95 300meg 5g
+setplot noise15
+wrdata noise_output_n.dat onoise_spectrum
 .endc
 
 .end

@@ -6,9 +6,7 @@ vvdd vdd 0 {vdd}
 vsource source 0 dc 0 ac 1
 rsource source src 50 temp=-10.15
 xbalun src inp inn balun
-xcore inp inn outp outn inn inp iref en vdd 0 lna_core
-xchokep inp 0 lna_choke
-xchoken inn 0 lna_choke
+xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate
 xmixern outn 0 mixer_gate
 xreference iref vdd reference
@@ -21,7 +19,7 @@ set wr_vecnames
 
 * bias of the blocks
 op
-wrdata lna_op.dat v(inp) v(xcore.xp) v(outp) v(xcore.vbn) v(xcore.vbp) v(xcore.vcas) v(vdd)
+wrdata lna_op.dat v(inp) v(xdut.xcore.xp) v(outp) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vcas) v(vdd)
 
 ac lin 95 300meg 5g
 wrdata lna_ac.dat v(outp) v(outn) v(inp) v(inn)

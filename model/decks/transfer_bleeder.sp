@@ -3,13 +3,14 @@ twincross-lna model, large-signal dc transfer of the bleeder
 .include model.spice
 .include bias.spice
 
-* the gate follows the opposite input, as in the pair's transfer
+* the gate follows the input that its coupling cap reaches, the opposite one
+* with a bleeder_sign of -1
 vbd_offset bd_offset 0 dc 0
 vbd_blp bd_blp 0 dc {v_in}
 vbd_bln bd_bln 0 dc {v_in}
 vbd_xp bd_xp 0 dc {v_x}
 vbd_xn bd_xn 0 dc {v_x}
-bbd_vbp bd_vbp 0 v = {v_bp} - {bleeder_coupling} * v(bd_offset)
+bbd_vbp bd_vbp 0 v = {v_bp} + {bleeder_sign} * {bleeder_coupling} * v(bd_offset)
 vbd_vdd bd_vdd 0 dc {vdd}
 xbd bd_xp bd_xn bd_blp bd_bln bd_vbp bd_vdd block_bleeder
 

@@ -4,7 +4,8 @@ twincross-lna model, large-signal dc transfer of the input pair
 .include bias.spice
 
 * the coupling caps are open at dc, so the gate is moved by a source on its
-* bias net as the opposite input would move it through the cap at 1.8 GHz
+* bias net as the inputs would move it through the caps at 1.8 GHz. the p
+* side's gate follows -coupling times its own input's offset
 vpd_offset pd_offset 0 dc 0
 bpd_inp pd_inp 0 v = {v_in} + v(pd_offset)
 vpd_inn pd_inn 0 dc {v_in}
