@@ -139,6 +139,12 @@ The typical value is that at tt, and the worst is taken over the corners of the 
    * - make plots
      - ``signoff sim signoff/lna.toml ac noise sparam model --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0``, recorded in runs/plots.txt
      - the five of the specification
+   * - make twotone
+     - two tones 5 MHz apart at -35 dBm each, centred at 0.9, 1.8 and 2.7 GHz, recorded in runs/twotone.txt
+     - tt
+   * - make compression
+     - a 1.8 GHz tone from -35 to 0 dBm, recorded in runs/compression.txt
+     - tt
 
 .. list-table::
    :header-rows: 1
@@ -216,16 +222,40 @@ The typical value is that at tt, and the worst is taken over the corners of the 
      - 4.1 dBm (slow_hot)
      - model
      - make plots, model
+   * - IIP3, transistors, at 0.9 / 1.8 / 2.7 GHz
+     -
+     - 9.3 / 6.9 / 5.3 dBm
+     -
+     - extracted
+     - make twotone, twotone
    * - Input P1dB
      -
      - -8.8 dBm
      - -11.6 dBm (slow_hot)
      - model
      - make plots, model
+   * - Input P1dB, transistors
+     -
+     - -8.4 dBm
+     -
+     - extracted
+     - make compression, compression
    * - Model against transistor noise figure, largest difference from 0.7 to 2.7 GHz
      - at most 0.5 dB
      - 0.018 dB
      - 0.025 dB (slow_hot)
+     - model
+     - make plots, model
+   * - Model against transistor gain, largest difference from 0.7 to 2.7 GHz
+     - at most 0.5 dB
+     - 0.016 dB
+     - 0.019 dB (slow_hot)
+     - model
+     - make plots, model
+   * - Difference between the half circuits of the two sides
+     - at most 0.2 dB
+     - 0.028 dB
+     - 0.036 dB (slow_hot)
      - model
      - make plots, model
    * - Core area
@@ -317,3 +347,9 @@ The system model cuts the pair, the bleeder and the output stage from the extrac
 .. figure:: model_nf.png
 
    Noise figure of the model (solid) and of the transistor run (dashed) at tt and at slow_hot, the corner of the largest difference, and the difference at the five corners against the 0.5 dB limit (``make plots``, model testbench, model against extracted core).
+
+The model's IIP3 is that of a memoryless circuit, the limit that the transistors approach at low frequency. At 1.8 GHz the transistors' IIP3 is 5.6 dB lower than the model's, and it falls further towards 2.7 GHz (runs/twotone.txt). At fast_cold the model's third-order coefficient nearly cancels, so its IIP3 of 31 dBm depends on the fit and is no guide there. The input compression point of the model lies within 0.4 dB of the transistors' at tt (runs/compression.txt).
+
+.. figure:: twotone.png
+
+   Differential output lines of two -35 dBm tones at 1797.5 and 1802.5 MHz, extracted core at tt (``make twotone``, twotone testbench).

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
      - The gain equation 2 gm1 A undercounted the pair when A is below 1.
      - moderate
      - G = gm1 (1 + A) + gm5 A5 is the form the model must use.
-     - The model is not built yet. Its rows ``iip3`` and ``nf_model`` are in signoff/pending.
+     - The model's half circuit takes G as the pair's and the bleeder's measured drain transconductances. ``model`` bench rows ``nf_model`` (at most 0.026 dB of NF error over the corners) and ``model_gain`` (at most 0.019 dB), extracted.
    * - 6
      - A 50 ohm port reference at OUTP divides VDD with the load, so S11, K and delta would be measured at a collapsed bias.
      - moderate
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn. The findings below are resta
      - A model built from per-block Taylor coefficients cannot show the load branch cutting off, and a two-tone run above -28 dBm per tone reads that knee instead of IIP3.
      - moderate
      - The model is to compose the large-signal dc transfers of the blocks out to twice IL and report the compression point beside IIP3. ``make twotone`` is to run at -35 dBm per tone.
-     - Not built yet. The model and ``make twotone`` are listed in signoff/pending.
+     - ``make compression`` on the extracted core at tt, runs/compression.txt: input P1dB -8.40 dBm, against the model's -8.78 dBm, and the gain of a 1.8 GHz tone falls by 0.014 dB at -20 dBm, so the knee lies well above the -35 dBm of ``make twotone`` (runs/twotone.txt, IIP3 6.9 dBm).
    * - 8
      - The tran fit window opened at 200 ns, before turn-on had settled (3.15 mA at 200 ns against 3.30 mA at the operating point), so supply_mw read 1.4% low and the gain was fitted on a moving bias.
      - moderate
@@ -131,3 +131,50 @@ This description, the specification and the netlists went to a second reviewer w
 
 The reviewer found sound: gain of at least 16.0 dB, S11 of -10.1 dB or better, K of at least 28 with |delta| at most 0.44 at every corner and crossing, the supply current, the bleeder sink and the M5 replica in saturation with at least 79 mV, the offset between the two bleeder branches (about 0.9 mV at the output), M1's headroom, and NF of at most 3.79 dB at every corner and crossing on the schematic, which leaves about 0.2 dB for extraction. Enable transients, power-down current and the extracted layout were not part of this review.
 
+
+System model
+------------
+
+The model (README, section "System model") cuts the blocks out of the core's netlist by their labelled nets, runs each at the whole LNA's operating point, composes their admittances and short-circuit noise currents into the differential half circuit, and composes their dc transfers into a memoryless large-signal transfer. Its description, its code and decks, the specification and the netlists went to a reviewer who had no part in it and ran it on the extracted core. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With both cross-coupling caps joined to their own inputs, the transistors give 3.5 dB of gain and 11.7 dB NF, but the model printed an IIP3 of +12.2 dBm and passed both of its rows, because the dc transfers moved the gate by the magnitude of the coupling and so always against the input.
+     - serious
+     - The dc transfers take the signed real part of each coupling, and the row ``model_transfer`` holds the composed transfer's first-order gain within 2 dB of the small-signal gain from the source at 1.8 GHz. The same case now stops the model ("the transfer does not compress by 1 dB within its sweep"), so its rows fail.
+     - ``model`` bench row ``model_transfer`` at every corner (0.64 to 1.30 dB); tests/test_model_lna.py and tests/test_model_distortion.py.
+   * - M2
+     - The memoryless IIP3 is optimistic. On the extracted core with 100 pF blocking caps the reviewer's two-tone runs gave +4.6 dBm at tt against the model's +12.5 dBm, -2.5 against +1.5 dBm at ff, 85 C, 1.14 V, and +3.6 against +30.9 dBm at ff, -40 C, 1.26 V, where the third-order coefficient nearly cancels and its fit depends on the polynomial's degree.
+     - serious
+     - Not corrected, because a transfer taken at dc cannot hold distortion that grows with frequency. ``make twotone`` runs the transistors at 0.9, 1.8 and 2.7 GHz with blocking caps that hold the pins' common mode at the 5 MHz spacing (10 nF) and records the model beside them. The model prints the lower of its fits of degree 7 and 9 and their spread (``iip3_fit_spread_db``, 5.2 dB at fast_cold). The datasheet gives the transistor figure beside the model's.
+     - runs/twotone.txt (extracted, tt): 9.3, 6.9 and 5.3 dBm at 0.9, 1.8 and 2.7 GHz against the model's 12.5 dBm. runs/compression.txt: input P1dB -8.40 dBm against the model's -8.78 dBm.
+   * - M3
+     - At ss, -40 C, 1.26 V with bcs passives the model stopped ("the branch current runs past the cascode's sweep"), because at -150 mV of offset the front drew 8.02 IL, past the cascode's sweep, far outside the range that sets IIP3.
+     - serious
+     - The stack is held as clipped where the cascode's source would fall below ground.
+     - ``model`` bench on runs/crossings.toml at slow_bcs_cold_high (IIP3 30.5 dBm, NF error 0.012 dB); tests/test_model_distortion.py.
+   * - M4
+     - The planted one-sided slip (one cross-coupling cap a decade small) failed ``nf_model`` only because the half circuit read the p side alone: the transistor NF moved from 3.00 to 3.39 dB and the model's to 4.10 dB. The same slip on the other cap left the error 0.06 dB short of the limit, and the symmetric slip failed no model row.
+     - moderate
+     - The model builds a second half circuit from the n side's blocks, and the row ``model_symmetry`` holds the two within 0.2 dB in NF and gain. A row ``model_gain`` holds the model's gain within 0.5 dB of the transistors'. The fault now names ``model_symmetry``. The symmetric slip moves the model and the transistors alike and is caught by the NF row, not by a model row.
+     - ``model`` bench rows ``model_symmetry`` (0.024 to 0.036 dB over the corners, 4.6 dB with the slip at tt) and ``model_gain``; the fault ``cross_coupling_cap_small``.
+   * - M5
+     - The model wrote its own top level, with the bleeder's coupling caps joined to the opposite inputs, so a slip in circuits/lna.spice could reach no model row.
+     - moderate
+     - The model reads the lna top level from circuits/lna.spice, instantiates it in its whole-LNA run, and takes the joins and the sign of the bleeder's coupling from it.
+     - tests/test_model_netlist.py.
+   * - M6
+     - A two-tone transient on the fixture with 1 uF blocking caps stopped at t = 0 or later ("timestep too small" at the balun's sense source).
+     - minor
+     - The twotone bench uses 10 nF and gear integration, and says why. The compression bench runs with 1 uF.
+     - ``make twotone`` and ``make compression``.
+
+The reviewer found sound: the NF agreement (0.006 to 0.039 dB over corners, a mismatch sample and a flattened schematic core), the 290 K of the fixture resistors at -40, 27 and 85 C, the pad's de-embedding and the reference of dBm to 100 ohm, the signs of every admittance, transconductance and transfer current, the cut of the wiring capacitance (none counted twice) and of the devices (96, 16 and 50 to the three blocks), the cut-off of a load branch below the compression point, and the rejection of bad probe names, a missing include and a sweep on the wrong grid. P1dB against a transistor run, the slow-cold corner with wcs passives, and error lines of ngspice that begin with a space were not checked by the reviewer.

@@ -155,11 +155,11 @@ def draw_model(run=RUN, target=DOC / "model_nf.png"):
 
 
 def read_twotone(path):
-    """Fitted output lines of the two-tone run: frequency in Hz, level in dBm."""
+    """Fitted output lines of the two-tone run: frequency in Hz, level in dBV peak."""
     if not path.is_file():
         raise PlotError(f"{path}: not found, run make twotone first")
-    frequency, columns = read_table(path, ["level_dbm"])
-    return frequency, columns["level_dbm"]
+    frequency, columns = read_table(path, ["level_dbv"])
+    return frequency, columns["level_dbv"]
 
 
 def draw_twotone(target=DOC / "twotone.png"):
@@ -174,7 +174,7 @@ def draw_twotone(target=DOC / "twotone.png"):
     axis.set_xlim(frequency[0] / MHZ - margin, frequency[-1] / MHZ + margin)
     axis.ticklabel_format(axis="x", useOffset=False)
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("output level (dBm)")
+    axis.set_ylabel("differential output (dBV peak)")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     return save(figure, target)

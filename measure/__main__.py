@@ -13,6 +13,8 @@ POSTS = {
     "sparam": benches.post_sparam,
     "tran": benches.post_tran,
     "bleeder": benches.post_bleeder,
+    "twotone": benches.post_twotone,
+    "compression": benches.post_compression,
 }
 
 

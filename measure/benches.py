@@ -1,17 +1,25 @@
+import os
 from pathlib import Path
 
 import numpy as np
 
-from measure import band, fourier, noise, sparam
+from measure import band, fourier, linearity, noise, sparam
 from measure.constants import (
     BAND_CENTER,
     BAND_START,
     BAND_STOP,
+    COMPRESSION_CYCLES,
+    COUPLING_SETTLED,
     NOISE_BAND_START,
     PAD_LOSS_DB,
     SETTLED,
+    SETTLED_DRIFT_DB,
+    SOURCE_RESISTANCE,
     SUPPLY_MATCH,
+    TONE,
     TONE_WINDOW_CYCLES,
+    TWO_TONE_PERIODS,
+    TWO_TONE_SPACING,
 )
 from measure.errors import MeasureError
 from measure.readers import read_point, read_table, require_real
@@ -174,4 +182,146 @@ def post_bleeder(directory):
         )
     else:
         figures["nf_reduction_db"] = grounded_nf - product_nf
+    return figures, notes
+
+
+LINEARITY_COLUMNS = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(source)"]
+
+
+def _linearity_table(path):
+    time, columns = read_table(path, LINEARITY_COLUMNS, scale="time")
+    for name in LINEARITY_COLUMNS:
+        require_real(path, name, columns[name])
+    output = columns["v(outp)"] - columns["v(outn)"]
+    pins = columns["v(inp)"] - columns["v(inn)"]
+    return time, output, pins, columns["v(source)"]
+
+
+def _pin_dbm(emf):
+    """Power available at the pins from the source EMF, the pad's loss de-embedded."""
+    return linearity.available_dbm(emf, SOURCE_RESISTANCE) - PAD_LOSS_DB
+
+
+def _drift_db(amplitudes):
+    levels = 20 * np.log10(np.asarray(amplitudes))
+    return float(np.max(levels) - np.min(levels))
+
+
+def _check_window(start):
+    if start < COUPLING_SETTLED:
+        raise MeasureError(
+            f"window opens at {start:.6g} s, before the coupling networks "
+            f"settle at {COUPLING_SETTLED:.6g} s"
+        )
+
+
+def _check_steady(drift, what):
+    if drift > SETTLED_DRIFT_DB:
+        raise MeasureError(
+            f"{what} moves by {drift:.3g} dB across the window, "
+            f"more than {SETTLED_DRIFT_DB} dB, so it has not settled"
+        )
+
+
+def write_lines(path, fit):
+    rows = ["line frequency_hz amplitude_v phase_rad level_dbv"]
+    for line, frequency in sorted(fit.frequencies.items(), key=lambda item: item[1]):
+        phasor = fit.phasors[line]
+        level = 20 * np.log10(abs(phasor)) if abs(phasor) > 0 else -np.inf
+        rows.append(f"{line} {frequency:.9e} {abs(phasor):.6e} {np.angle(phasor):.6f} {level:.3f}")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def two_tone_frequencies():
+    """The tones of the twotone deck, whose centre signoff sets with --at
+    center=...; without it the deck's own 1.8 GHz stands."""
+    centre = os.environ.get("SIGNOFF_CENTER", str(BAND_CENTER))
+    try:
+        centre = float(centre)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_CENTER is {centre!r}, not a frequency") from None
+    return centre - TWO_TONE_SPACING / 2, centre + TWO_TONE_SPACING / 2
+
+
+def post_twotone(directory):
+    directory = Path(directory)
+    path = directory / "twotone.dat"
+    time, output, pins, emf = _linearity_table(path)
+    lower, upper = two_tone_frequencies()
+    spacing = upper - lower
+    start = time[-1] - TWO_TONE_PERIODS / spacing
+
+    def fit(values, begin, periods=TWO_TONE_PERIODS):
+        return linearity.fit_two_tone(time, values, lower, upper, begin, periods)
+
+    try:
+        _check_window(start)
+        lines = fit(output, start)
+        source = fit(emf, start)
+        pin = fit(pins, start)
+
+        input_levels = [_pin_dbm(amplitude) for amplitude in source.fundamentals]
+        if abs(input_levels[1] - input_levels[0]) > 0.01:
+            raise MeasureError(
+                f"source tones differ, {input_levels[0]:.4g} and {input_levels[1]:.4g} dBm"
+            )
+        input_dbm = float(np.mean(input_levels))
+        sides = linearity.iip3_sides(input_dbm, lines.fundamentals, lines.im3)
+
+        periods = [fit(output, start + index / spacing, 1) for index in range(TWO_TONE_PERIODS)]
+        fund_drift = max(_drift_db([part.amplitude(line) for part in periods]) for line in ("lower", "upper"))
+        im3_drift = max(_drift_db([part.amplitude(line) for part in periods]) for line in ("lower_im3", "upper_im3"))
+        _check_steady(fund_drift, "the fundamental")
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    write_lines(directory / "twotone_lines.txt", lines)
+    figures = {
+        "input_dbm": input_dbm,
+        "gain_db": 20 * np.log10(np.mean(lines.fundamentals) / np.mean(pin.fundamentals)),
+        "fund_lower_dbv": 20 * np.log10(lines.amplitude("lower")),
+        "fund_upper_dbv": 20 * np.log10(lines.amplitude("upper")),
+        "im3_lower_dbv": 20 * np.log10(lines.amplitude("lower_im3")),
+        "im3_upper_dbv": 20 * np.log10(lines.amplitude("upper_im3")),
+        "iip3_lower_dbm": float(sides[0]),
+        "iip3_upper_dbm": float(sides[1]),
+        "iip3_dbm": float(np.min(sides)),
+        "fund_drift_db": fund_drift,
+        "im3_drift_db": im3_drift,
+    }
+    notes = [
+        f"lines fitted over {lines.periods} periods of {spacing:.6g} Hz, "
+        f"{lines.start:.6g} to {lines.stop:.6g} s, written to twotone_lines.txt"
+    ]
+    return figures, notes
+
+
+def post_compression(directory):
+    path = Path(directory) / "compression.dat"
+    time, output, pins, emf = _linearity_table(path)
+    start = time[-1] - COMPRESSION_CYCLES / TONE
+
+    def fit(values, begin, cycles=COMPRESSION_CYCLES):
+        return fourier.fit_tone(time, values, TONE, begin, cycles=cycles, harmonics=3)
+
+    try:
+        _check_window(start)
+        tone = fit(output, start)
+        source = fit(emf, start)
+        pin = fit(pins, start)
+        half = COMPRESSION_CYCLES // 2
+        drift = _drift_db([fit(output, start + index * half / TONE, half).amplitude for index in range(2)])
+        _check_steady(drift, "the fundamental")
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if source.amplitude == 0 or pin.amplitude == 0:
+        raise MeasureError(f"{path}: no input tone at {TONE:.6g} Hz")
+
+    figures = {
+        "input_dbm": _pin_dbm(source.amplitude),
+        "output_dbv": 20 * np.log10(tone.amplitude),
+        "gain_db": 20 * np.log10(tone.amplitude / pin.amplitude),
+        "drift_db": drift,
+    }
+    notes = [f"tone fitted over {tone.cycles} cycles, {tone.start:.6g} to {tone.stop:.6g} s"]
     return figures, notes

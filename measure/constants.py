@@ -13,3 +13,14 @@ PAD_LOSS_DB = 0.5
 
 MIN_CYCLES = 3
 SUPPLY_MATCH = 0.01
+
+TWO_TONE_SPACING = 5e6
+# at 1.8 GHz the tones are 359.5 and 360.5 periods of their spacing, so only
+# a window of two periods holds every intermodulation line in whole cycles,
+# and lines left out of the fit then cannot leak into the fitted ones
+TWO_TONE_PERIODS = 2
+COMPRESSION_CYCLES = 180
+
+# the gate feeds are 20 kohm against about 2 pF
+COUPLING_SETTLED = 40e-9
+SETTLED_DRIFT_DB = 0.05

@@ -59,6 +59,6 @@ def test_twotone_missing_names_make_target(monkeypatch, tmp_path):
 
 def test_twotone_unparsed_line_fails(tmp_path):
     path = tmp_path / "lines.txt"
-    path.write_text("frequency level_dbm\n1.7975e9 -16.0\n1.8025e9 low\n")
+    path.write_text("frequency level_dbv\n1.7975e9 -16.0\n1.8025e9 low\n")
     with pytest.raises(plots.MeasureError):
         plots.read_twotone(path)

@@ -84,8 +84,12 @@ The figures below come from `bash .ci/run` on this tree (`signoff run signoff/ln
 | Rollett K, 8 mismatch samples at tt | above 1 | | 61 | extracted | sparam |
 | M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 83 / 85 mV (fast_wcs_hot_low) | extracted | op |
 | M3 Vds - Vdsat at the crossing, 30 mismatch samples | at least 50 mV | | 51.7 mV (fast_wcs_hot_low) | extracted | op |
-| IIP3, two tones near 1.8 GHz | at least -12 dBm | not built | | model | model |
-| Model NF error | at most 0.5 dB | not built | | model | model |
+| IIP3, two tones near 1.8 GHz | at least -12 dBm | 12.5 dBm | 1.5 dBm (fast_wcs_hot_low) | model | model |
+| Input 1 dB compression point (reported) | | -8.8 dBm | -12.2 dBm (fast_wcs_hot_low) | model | model |
+| Model NF error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.018 dB | 0.026 dB (fast_wcs_hot_low) | model against extracted | model |
+| Model gain error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.016 dB | 0.019 dB (fast_wcs_hot_low) | model against extracted | model |
+| Difference between the two sides' half circuits | at most 0.2 dB | 0.028 dB | 0.036 dB (fast_wcs_hot_low) | model | model |
+| Composed dc transfer against the small-signal gain | at most 2 dB | 0.87 dB | 1.30 dB (fast_wcs_hot_low) | model | model |
 | NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.11 dB, missed | 0.08 dB (slow_hot) | extracted | bleeder |
 | NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 3.31 dB, missed | | extracted | noise |
 | Core area (reported) | | 28,107 um2 | | extracted | lvs |
@@ -95,6 +99,8 @@ The supply power includes the 50 uA reference. The operating point at tt is I1 =
 `make crossings` runs the op, ac, noise and sparam benches on the extracted core at the crossings of fast transistors with the low supply at 85 C (wcs and bcs passives) and of slow transistors with the high supply at -40 C with bcs passives, recorded in runs/crossings.txt. Every row holds there. The worst NF is 3.80 dB (ff, 1.14 V, 85 C, bcs passives) and the least gain 15.9 dB (ss, 1.26 V, -40 C).
 
 The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by the 20 kohm gate feeds against the coupling caps, with time constants near 30 ns, and by 50 ns of bias start-up. The tran run is 600 ns long, so a window of at least 180 tone cycles still follows a turn-on at the bound.
+
+The linearity of the extracted core at tt is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 9.3, 6.9 and 5.3 dBm at 0.9, 1.8 and 2.7 GHz, against the model's 12.5 dBm, which is the memoryless limit. A single 1.8 GHz tone is compressed by 1 dB at -8.4 dBm, against the model's -8.8 dBm, and the gain has fallen by only 0.014 dB at -20 dBm.
 
 Open items, unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
 
@@ -113,15 +119,17 @@ Open items, unmet rows and parts not yet built are listed in signoff/pending, wh
 | noise_breakdown | benches/noise_breakdown.sp | the noise bench with the output noise of every device written out (`make breakdown`) |
 | bleeder_bias | benches/bleeder_bias.sp | gm/Id, Vsg and Vsd of M5, VBP, the load resistance, and the choke and replica source resistances (`make sweep`) |
 | bleeder_sizing | benches/bleeder_sizing.sp | drain current of twelve 2 um PMOS fingers against Vsg at four lengths, for sizing the bleeder (`make sweep`) |
+| twotone | benches/twotone.sp | levels of the two tones and their IM3 lines at the output, iip3_dbm of the worse side and of each side, for tones 5 MHz apart at 1.8 GHz and -35 dBm each (`make twotone`) |
+| compression | benches/compression.sp | output level and gain of a 1.8 GHz tone at the available input power `tone_dbm` (`make compression`) |
 
-The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins (100 pF in the tran bench, so that they charge within the turn-on). The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
+The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins. The tran bench has 100 pF, so that they charge within the turn-on. The twotone and compression benches start from the enabled operating point. The compression bench keeps the 1 uF, and the twotone bench has 10 nF, because ngspice's transient stops at the balun with 1 uF and two tones, and 10 nF still holds the pins' common mode at the 5 MHz spacing. The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
 
 ## System model
 
 The model predicts the gain, match, noise figure and third-order error for a receiver's budget (`python3 -m model`, the command bench `model` of signoff/lna.toml). It takes every coefficient from block runs that it makes at the corner that signoff hands it, on the netlist that signoff hands it, which is the extracted core in a sign-off run. At each corner it runs, one ngspice at a time:
 
 1. The whole LNA as transistors, with the chokes and the fixture of the benches (model/decks/lna.sp): the operating point, the pin-to-pin gain, and the pin noise figure from .noise, de-embedded by the pad as the noise bench does.
-2. The blocks, cut out of the core's netlist by their labelled nets (model/netlist.py). Every extracted finger stays a device, and each wiring capacitance goes to exactly one block: to the first that holds both of its nets, or else to ground in the first that holds one. A schematic core is flattened one level, which names its inner nets as extraction does (xpair_gp), so the same cut applies.
+2. The blocks, cut out of the core's netlist by their labelled nets (model/netlist.py). Every extracted finger stays a device, and each wiring capacitance goes to exactly one block: to the first that holds both of its nets, or else to ground in the first that holds one. A schematic core is flattened one level, which names its inner nets as extraction does (xpair_gp), so the same cut applies. The joins of the core's ports, the bleeder's coupling caps among them, are read from the lna top level in circuits/lna.spice, which the whole-LNA run also instantiates.
 3. Each block at the whole LNA's operating point, every port held by a source at its node voltage (model/decks/blocks.sp and the three transfer decks).
 
 | Coefficient | Block | Run | How it is taken |
@@ -138,11 +146,28 @@ The small-signal model is the differential half circuit of three nodes (pin, x, 
 
 The large-signal model (model/distortion.py) is memoryless. Each pin moves by v and the other by -v, as the balun holds the pins' common mode. At each v the current drawn from x is the one at which the cascode's source voltage and the pair's less the bleeder's current agree, and a branch that no positive current satisfies has cut off and sits at its zero-current output. The source's EMF follows from v and the differential current through 50 ohm per side. IIP3 comes from the first- and third-order coefficients of an odd polynomial fitted to the composed transfer within 20 mV of offset, as `sqrt(4/3 |a1/a3|)` of EMF per tone, in dBm available from 100 ohm at the pins. The input 1 dB compression point is taken from the fundamental of the composed transfer itself, so the cut-off of a load branch shows in it.
 
-The model bench prints iip3_dbm, p1db_dbm, nf_error_db (the largest |NF(model) - NF(transistors)| from 0.7 to 2.7 GHz), gain_error_db over the same band, and the coefficients at 1.8 GHz. It writes model_nf.dat (model and transistor NF and gain, model S11) in its run folder. The half circuit assumes that the two sides are equal, so a slip on one side shows as a disagreement with the transistors. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small, and the nf_model row catches it.
+The DC transfers move each gate by the signed real part of its coupling at 1.8 GHz, so a cap joined to the wrong input shows in the large-signal transfer as it does in the small-signal one. Where the front would draw more current than the cascode carries with its source above ground, the branch is held there as clipped.
+
+The model bench prints the figures below, and writes model_nf.dat (model and transistor NF and gain, model S11) in its run folder.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| iip3_dbm | IIP3, the lower of the fits of degree 7 and 9 | iip3, at least -12 dBm |
+| iip3_fit_spread_db | difference between those two fits, large where the third-order coefficient nearly cancels | |
+| p1db_dbm | input 1 dB compression point | |
+| nf_error_db | largest \|NF(model) - NF(transistors)\| from 0.7 to 2.7 GHz | nf_model, at most 0.5 dB |
+| gain_error_db | the same for the gain | model_gain, at most 0.5 dB |
+| side_difference_db | largest difference in NF or gain over the band between the half circuits built from the p and from the n side's blocks | model_symmetry, at most 0.2 dB |
+| transfer_gain_error_db | first-order gain of the composed dc transfer against the small-signal gain from the source at 1.8 GHz | model_transfer, at most 2 dB |
+| gm1_ms, coupling, gm5_ms, bleeder_coupling, g_1g8_ms, il_ma | coefficients at 1.8 GHz | |
+
+The half circuit stands for the amplifier only while both sides are equal, which the row model_symmetry checks. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small, in the schematic and the layout alike, and that row catches it.
+
+The model is memoryless in its large-signal part, so its IIP3 is the low-frequency limit. The transistor two-tone runs of `make twotone` (runs/twotone.txt) show the IIP3 falling with frequency across the band, and the model's figure stands above the transistors' at 1.8 GHz. The design review (doc/design_review.rst, section "System model") gives the figures.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. Until the model exists, `signoff run signoff/lna.toml` ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna.toml` ends SIGNOFF OPEN while the two stretch rows in signoff/pending stay unmet.
 
 | Command | What it does |
 |---|---|
@@ -155,6 +180,8 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | `make breakdown` | splits F - 1 at the pins by block at tt and fast_hot and records it in runs/noise_breakdown.txt |
 | `make plots` | runs the ac, noise, sparam and model benches at the five corners of the specification, records them in runs/plots.txt and draws the datasheet's plots into doc/ |
 | `make sweep` | runs about forty bleeder and load variants, on copies of the blocks under build/sweep, and records them with the chosen point in runs/sweep.txt |
+| `make twotone` | runs the two-tone bench on the extracted core at tt and records the fitted lines and the IIP3 beside the model's IIP3 and compression point in runs/twotone.txt |
+| `make compression` | steps a 1.8 GHz tone from -35 to 0 dBm on the extracted core at tt and records the input 1 dB compression point beside the model's in runs/compression.txt |
 
 `bash .ci/run` installs the packages, runs `make check`, and prints signoff/pending and its own run time.
 
