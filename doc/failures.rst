@@ -103,3 +103,13 @@ Large-signal transfer with the drains held
 ------------------------------------------
 
 The first composed transfer took the pair's and bleeder's currents with their drains held at the operating XP, and drove the cascode with an ideal current. Past about three times IL on the conducting side, that current pulled the cascode's output below ground, so the compression point came from a circuit that cannot exist. The pair's and bleeder's currents are now swept against their drain voltage as well, and at each input offset the model solves the current at which the cascode's source voltage and the front's current agree, with the cut-off side held at zero current.
+
+Model IIP3 from a coupling magnitude
+------------------------------------
+
+The first dc transfers moved each gate by the magnitude of its coupling, so the composed transfer always had the gate move against its input. With both cross-coupling caps joined to their own inputs, the transistors gave 3.5 dB of gain while the model gave an IIP3 of +12.2 dBm and passed its rows (design review, section "System model", M1). The transfers now take the signed real part of the coupling, and the row model_transfer compares the composed first-order gain with the small-signal one.
+
+Two-tone transient with 1 uF blocking caps
+------------------------------------------
+
+With the fixture's 1 uF blocking caps, the extracted two-tone run stopped at 0.9, 1.8 and 2.7 GHz with "timestep too small" at the balun, between 95 and 302 ns. With 100 pF it runs, but the caps are 318 ohm at the 5 MHz spacing, so the pins' common mode is not held and the IIP3 reads 3.7 dBm at 1.8 GHz against 4.8 dBm with 1 nF and 6.9 dBm with 10 nF (extracted, tt). The twotone bench uses 10 nF, a tenth of the choke's 34 ohm at the spacing, and settles for 300 ns before its window.
