@@ -2,27 +2,11 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import band, noise
-from measure.constants import BAND_CENTER, BAND_START, BAND_STOP, PAD_LOSS_DB
-from measure.readers import read_table, require_real
+from measure import band
+from measure.benches import differential_gain, pin_noise_figure
+from measure.constants import BAND_CENTER, BAND_START, BAND_STOP
 from model import blocks, distortion, lna, simulate
 from model.errors import ModelError
-
-
-def transistor_noise_figure(directory):
-    """Pin noise figure of the whole lna, as the noise bench takes it."""
-    path = Path(directory) / "lna_noise.dat"
-    frequency, columns = read_table(path, ["inoise_spectrum"])
-    spectrum = require_real(path, "inoise_spectrum", columns["inoise_spectrum"])
-    return frequency, noise.deembed_pad(noise.noise_figure_db(spectrum), PAD_LOSS_DB)
-
-
-def transistor_gain_db(directory):
-    path = Path(directory) / "lna_ac.dat"
-    frequency, columns = read_table(path, ["v(outp)", "v(outn)", "v(inp)", "v(inn)"])
-    output = columns["v(outp)"] - columns["v(outn)"]
-    pins = columns["v(inp)"] - columns["v(inn)"]
-    return frequency, 20 * np.log10(abs(output) / abs(pins))
 
 
 def in_band(frequency):
@@ -62,10 +46,10 @@ def main():
     model = lna.small_signal(coefficients, temperature)
     emf, output, offset = distortion.composed(transfers)
 
-    frequency, transistor_nf = transistor_noise_figure(directory)
+    frequency, transistor_nf = pin_noise_figure(directory / "noise.dat")
     if len(frequency) != len(model.frequency) or np.any(abs(frequency / model.frequency - 1) > 1e-6):
         raise ModelError("the transistor and model noise runs have different frequencies")
-    _, transistor_gain = transistor_gain_db(directory)
+    _, transistor_gain = differential_gain(directory)
     band_points = in_band(frequency)
     if band_points.sum() < 10:
         raise ModelError("too few frequencies in the band")

@@ -29,6 +29,36 @@ def write_wrdata(path, scale_name, scale, columns):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# garbled simulator output, each with a word that its error must carry
+BAD_TABLES = [
+    ("missing", "not found"),
+    ("empty", "empty file"),
+    ("truncated", "truncated"),
+    ("non-numeric", "non-numeric"),
+    ("nan", "NaN"),
+]
+
+
+def damage_table(path, fault, row):
+    """Garble a wrdata table in one of the ways of BAD_TABLES, at a data row."""
+    path = Path(path)
+    lines = path.read_text().splitlines(keepends=True)
+    if fault == "missing":
+        path.unlink()
+    elif fault == "empty":
+        path.write_text("")
+    elif fault == "truncated":
+        path.write_text("".join(lines[:-1]) + lines[-1][:40])
+    elif fault == "non-numeric":
+        lines[row] = lines[row].replace("e", "x", 1)
+        path.write_text("".join(lines))
+    elif fault == "nan":
+        fields = lines[row].split()
+        fields[1] = "nan"
+        lines[row] = " ".join(fields) + "\n"
+        path.write_text("".join(lines))
+
+
 @pytest.fixture
 def wrdata():
     return write_wrdata

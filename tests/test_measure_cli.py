@@ -6,6 +6,7 @@ import pytest
 from scipy.constants import k as BOLTZMANN
 
 from measure.constants import PAD_LOSS_DB, SOURCE_RESISTANCE, T0
+from conftest import BAD_TABLES, damage_table
 
 FREQUENCY = np.logspace(7, 10, 301)
 
@@ -62,33 +63,10 @@ def test_ac_reads_signoff_dir(tmp_path, wrdata, measure_cli):
     assert result.figures["gain_min_db"] == pytest.approx(14.0, abs=1e-4)
 
 
-@pytest.mark.parametrize(
-    "fault, keyword",
-    [
-        ("missing", "not found"),
-        ("empty", "empty file"),
-        ("truncated", "truncated"),
-        ("non-numeric", "non-numeric"),
-        ("nan", "NaN"),
-    ],
-)
+@pytest.mark.parametrize("fault, keyword", BAD_TABLES)
 def test_ac_bench_fails_on_bad_table(tmp_path, wrdata, measure_cli, fault, keyword):
     write_ac(tmp_path, wrdata, np.full(FREQUENCY.shape, 14.0))
-    path = tmp_path / "ac.dat"
-    text = path.read_text()
-    lines = text.splitlines(keepends=True)
-    if fault == "missing":
-        path.unlink()
-    elif fault == "empty":
-        path.write_text("")
-    elif fault == "truncated":
-        path.write_text("".join(lines[:-1]) + lines[-1][:40])
-    elif fault == "non-numeric":
-        path.write_text("".join(lines[:50]) + lines[50].replace("e+", "x+", 1) + "".join(lines[51:]))
-    elif fault == "nan":
-        fields = lines[50].split()
-        fields[3] = "nan"
-        path.write_text("".join(lines[:50]) + " ".join(fields) + "\n" + "".join(lines[51:]))
+    damage_table(tmp_path / "ac.dat", fault, 50)
 
     result = measure_cli("ac", "--dir", tmp_path)
     assert result.returncode != 0

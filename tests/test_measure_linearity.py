@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from conftest import BAD_TABLES, damage_table
 
 from measure import MeasureError
 from measure.linearity import (
@@ -235,34 +236,10 @@ def test_twotone_refuses_a_short_run(tmp_path, wrdata, measure_cli):
     assert "before the coupling networks settle" in result.stderr
 
 
-@pytest.mark.parametrize(
-    "fault, keyword",
-    [
-        ("missing", "not found"),
-        ("empty", "empty file"),
-        ("truncated", "truncated"),
-        ("non-numeric", "non-numeric"),
-        ("nan", "NaN"),
-    ],
-)
+@pytest.mark.parametrize("fault, keyword", BAD_TABLES)
 def test_twotone_fails_on_bad_table(tmp_path, wrdata, measure_cli, fault, keyword):
     write_two_tone(tmp_path, wrdata)
-    path = tmp_path / "twotone.dat"
-    lines = path.read_text().splitlines(keepends=True)
-    if fault == "missing":
-        path.unlink()
-    elif fault == "empty":
-        path.write_text("")
-    elif fault == "truncated":
-        path.write_text("".join(lines[:-1]) + lines[-1][:40])
-    elif fault == "non-numeric":
-        lines[500] = lines[500].replace("e-", "x-", 1)
-        path.write_text("".join(lines))
-    elif fault == "nan":
-        fields = lines[500].split()
-        fields[2] = "nan"
-        lines[500] = " ".join(fields) + "\n"
-        path.write_text("".join(lines))
+    damage_table(tmp_path / "twotone.dat", fault, 500)
 
     result = measure_cli("twotone", "--dir", tmp_path)
     assert result.returncode != 0

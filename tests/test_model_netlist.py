@@ -11,6 +11,11 @@ CORE_PORTS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "
 JOINS = {port: port for port in CORE_PORTS} | {"blp": "inn", "bln": "inp"}
 
 
+def write_top(path, core_line):
+    path.write_text(f".subckt lna inp inn outp outn iref en vdd vss\n{core_line}\n.ends lna\n")
+    return path
+
+
 def elements(cut, block):
     return {line.split()[0]: line for line in cut[block]}
 
@@ -106,9 +111,7 @@ def test_top_level_joins_and_bleeder_sign(tmp_path):
     assert sign == -1
     assert text.startswith(".subckt lna ")
 
-    own = tmp_path / "lna.spice"
-    own.write_text(".subckt lna inp inn outp outn iref en vdd vss\n"
-                   "xcore inp inn outp outn inp inn iref en vdd vss lna_core\n.ends lna\n")
+    own = write_top(tmp_path / "lna.spice", "xcore inp inn outp outn inp inn iref en vdd vss lna_core")
     _, joins, sign = netlist.read_top(own, CORE_PORTS)
     assert sign == 1
 
@@ -118,12 +121,9 @@ def test_top_level_joins_and_bleeder_sign(tmp_path):
 
 
 def test_top_level_without_the_core_is_refused(tmp_path):
-    top = tmp_path / "lna.spice"
-    top.write_text(".subckt lna inp inn outp outn iref en vdd vss\n"
-                   "xother inp inn outp outn inn inp iref en vdd vss lna_core\n.ends lna\n")
+    top = write_top(tmp_path / "lna.spice", "xother inp inn outp outn inn inp iref en vdd vss lna_core")
     with pytest.raises(ModelError, match="named xcore"):
         netlist.read_top(top, CORE_PORTS)
-    top.write_text(".subckt lna inp inn outp outn iref en vdd vss\n"
-                   "xcore inp inn outp outn vdd inp iref en vdd vss lna_core\n.ends lna\n")
+    write_top(top, "xcore inp inn outp outn vdd inp iref en vdd vss lna_core")
     with pytest.raises(ModelError, match="coupling caps join"):
         netlist.read_top(top, CORE_PORTS)

@@ -22,11 +22,11 @@ op
 wrdata lna_op.dat v(inp) v(xdut.xcore.xp) v(outp) v(xdut.xcore.vbn) v(xdut.xcore.vbp) v(xdut.xcore.vcas) v(vdd)
 
 ac lin 95 300meg 5g
-wrdata lna_ac.dat v(outp) v(outn) v(inp) v(inn)
+wrdata ac.dat v(outp) v(outn) v(inp) v(inn)
 
 noise v(outp, outn) vsource lin 95 300meg 5g
 setplot noise1
-wrdata lna_noise.dat inoise_spectrum
+wrdata noise.dat inoise_spectrum
 .endc
 
 .end
