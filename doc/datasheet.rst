@@ -297,7 +297,7 @@ Eight mismatch samples with fixed seeds are run at tt, and every sample must mee
      - extracted
      - signoff run, sparam
 
-The two stretch goals of the specification are not met. They gate nothing and are printed by every sign-off run.
+The two stretch goals of the specification are not met. They gate nothing and are printed by every sign-off run. The bleeder sweep of ``make sweep`` (runs/sweep.txt, schematic) is the analysis behind both. With every headroom margin at 60 mV or more, its largest bleeder benefit is 0.25 dB, with 0.55 of I1 in the bleeder and the hot NF at 3.89 dB, and its least NF from 0.7 GHz is 3.17 dB, with a 33 nH choke. A larger choke lowers the NF at 0.7 GHz but its series resistance takes M1's margin, which reaches its 50 mV floor near 3.1 dB.
 
 .. list-table::
    :header-rows: 1
