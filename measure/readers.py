@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -147,3 +148,26 @@ def read_columns(path, names):
     if len(data) < 2:
         raise MeasureError(f"{path}: {len(data)} row(s), a sweep needs at least two")
     return _pick(path, data, groups, names)
+
+
+# "bench place: name=value, ...", where a place may carry --at settings
+SIM_FIGURE_LINE = re.compile(r"^(\w+) (\S+(?: \S+=\S+)*): (\w+=\S*(?:, \w+=\S*)*)$")
+
+
+def read_sim_figures(text):
+    """{(bench, place): {figure: value}} from what signoff sim prints."""
+    found = {}
+    for line in text.splitlines():
+        match = SIM_FIGURE_LINE.match(line)
+        if not match:
+            continue
+        bench, place, pairs = match.groups()
+        figures = {}
+        for pair in pairs.split(", "):
+            name, _, value = pair.partition("=")
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                raise MeasureError(f"signoff sim, {bench} {place}: {name}={value} is not a number") from None
+        found[bench, place] = figures
+    return found

@@ -1,6 +1,5 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 from measure.constants import BAND_CENTER, COMPRESSION_CYCLES, TONE, TWO_TONE_PERIODS, TWO_TONE_SPACING  # noqa: E402
 from measure.errors import MeasureError  # noqa: E402
 from measure.linearity import compression_point  # noqa: E402
+from measure.readers import read_sim_figures  # noqa: E402
 
 CORNER = "tt"
 LEVELS = [-35 + 2.5 * step for step in range(15)]
@@ -65,28 +65,16 @@ def simulate(command, log):
 
 
 def bench_figures(text, bench):
-    """{where: {figure: value}} from the lines that signoff sim prints for a bench."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(rf"^{bench} (\S+(?: \S+=\S+)*): (.*)$", line)
-        if not match:
-            continue
-        figures = {}
-        for pair in match.group(2).split(", "):
-            name, equals, value = pair.partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                figures = None
-                break
-        if figures is not None and equals:
-            found[match.group(1)] = figures
-    return found
+    """{place: {figure: value}} of one bench from what signoff sim prints."""
+    return {place: figures for (name, place), figures in read_sim_figures(text).items() if name == bench}
 
 
 def transistor_figures(command, log, bench, places, names):
     run = simulate(command, log)
-    found = bench_figures(run.stdout, bench)
+    try:
+        found = bench_figures(run.stdout, bench)
+    except MeasureError as error:
+        raise RunError(f"{error}, see {log}") from None
     missing = [place for place in places if not set(names) <= set(found.get(place, {}))]
     if run.returncode != 0 or missing:
         sys.stderr.write(run.stdout + run.stderr)
@@ -97,7 +85,10 @@ def transistor_figures(command, log, bench, places, names):
 def model_figures(log):
     """The model's iip3_dbm and p1db_dbm, or the reason they are missing."""
     run = simulate(MODEL, log)
-    figures = bench_figures(run.stdout, "model").get(CORNER, {})
+    try:
+        figures = bench_figures(run.stdout, "model").get(CORNER, {})
+    except MeasureError as error:
+        return None, str(error)
     if run.returncode == 0 and {"iip3_dbm", "p1db_dbm"} <= set(figures):
         return figures, None
     output = (run.stdout + run.stderr).strip().splitlines()

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.constants import BAND_CENTER, BAND_STOP, NOISE_BAND_START, PAD_LOSS_DB  # noqa: E402
+from measure.errors import MeasureError  # noqa: E402
+from measure.readers import read_sim_figures  # noqa: E402
 
 CONFIG = "runs/noise_breakdown.toml"
 CORNERS = ["tt", "fast_hot"]
@@ -107,17 +109,6 @@ def breakdown(path):
     return picked
 
 
-def bench_figures(log):
-    figures = {}
-    for line in log.splitlines():
-        match = re.match(r"^noise (\S+): (.*)$", line)
-        if match:
-            figures[match.group(1)] = dict(
-                pair.split("=") for pair in match.group(2).split(", ")
-            )
-    return figures
-
-
 def format_table(corner, parts, bench):
     header = "| Part of F - 1 | " + " | ".join(f"{point / 1e9:.1f} GHz" for point in FREQUENCIES) + " |"
     rows = [f"## {corner}", "", header, "|---|" + "---:|" * len(FREQUENCIES)]
@@ -130,7 +121,7 @@ def format_table(corner, parts, bench):
                 + " | ".join(f"{10 * np.log10(1 + value):.4f}" for value in sums) + " |")
     keys = ["nf_0g9_db", "nf_1g8_db", "nf_2g7_db"]
     rows.append("| NF of the noise bench, dB | "
-                + " | ".join(f"{float(bench[key]):.4f}" for key in keys) + " |")
+                + " | ".join(f"{bench[key]:.4f}" for key in keys) + " |")
     return rows
 
 
@@ -138,8 +129,11 @@ def main():
     OUT.parent.mkdir(exist_ok=True)
     run = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True)
     (OUT.parent / "breakdown.log").write_text(run.stdout + run.stderr)
-    figures = bench_figures(run.stdout)
-    if run.returncode > 1 or any(corner not in figures for corner in CORNERS):
+    try:
+        figures = read_sim_figures(run.stdout)
+    except MeasureError as error:
+        raise SystemExit(f"the noise breakdown run failed: {error}") from None
+    if run.returncode > 1 or any(("noise", corner) not in figures for corner in CORNERS):
         sys.stderr.write(run.stdout + run.stderr)
         raise SystemExit("the noise breakdown run failed")
 
@@ -156,7 +150,7 @@ def main():
     ]
     for corner in CORNERS:
         raw = OUT / "spec" / "noise_breakdown" / corner / "noise_breakdown.raw"
-        lines += [""] + format_table(corner, breakdown(raw), figures[corner])
+        lines += [""] + format_table(corner, breakdown(raw), figures["noise", corner])
     RESULT.write_text("\n".join(lines) + "\n")
     print(RESULT.read_text(), end="")
 

@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import sys
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.readers import read_sim_figures  # noqa: E402
+
 BUILD = ROOT / "build" / "sweep"
 RESULT = ROOT / "runs" / "sweep.txt"
 
@@ -102,13 +107,6 @@ def device(name, drain, gate, source, bulk, model, finger_width, fingers, length
             f"ps={number(source_perimeter)}u pd={number(drain_perimeter)}u")
 
 
-def as_number(text):
-    try:
-        return float(text)
-    except ValueError:
-        return float("nan")
-
-
 def signoff(config, benches, corners, out):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches,
                "--corner", ",".join(corners), "--samples", "0", "-j", "1",
@@ -117,15 +115,7 @@ def signoff(config, benches, corners, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     Path(f"{out}.log").write_text(run.stdout + run.stderr)
 
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = re.match(r"^(\w+) (\w+): (\w+=.*)$", line)
-        if match:
-            bench, corner, values = match.groups()
-            figures[bench, corner] = {
-                key: as_number(value) for key, value in
-                (pair.split("=") for pair in values.split(", "))
-            }
+    figures = read_sim_figures(run.stdout)
     missing = [(bench, corner) for bench in benches for corner in corners
                if (bench, corner) not in figures]
     if run.returncode > 1 or missing:

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.readers import read_point, read_table
+from measure.readers import read_point, read_sim_figures, read_table
 
 GOOD = (
     " frequency       v(outp)          v(outp)          inoise_spectrum\n"
@@ -96,3 +96,25 @@ def test_operating_point_refuses_two_rows(tmp_path):
     )
     with pytest.raises(MeasureError, match="2 rows"):
         read_point(path, ["i(vddproduct)"])
+
+
+SIM_OUTPUT = (
+    "Not a sign-off. Configured netlists; runs in build/twotone/spec\n"
+    "twotone tt center=900000000.0: input_dbm=-35, iip3_dbm=9.3396\n"
+    "op slow_hot: i1_ma=1.3594, margin_m1_mv=79.776\n"
+    "tran slow_cold: ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.24422e-10\n"
+    "row gain, met: 16.2591 dB (at least 12) at fast_cold\n"
+)
+
+
+def test_reads_sim_figures_of_each_bench_and_place():
+    found = read_sim_figures(SIM_OUTPUT)
+    assert found == {
+        ("twotone", "tt center=900000000.0"): {"input_dbm": -35.0, "iip3_dbm": 9.3396},
+        ("op", "slow_hot"): {"i1_ma": 1.3594, "margin_m1_mv": 79.776},
+    }
+
+
+def test_refuses_a_sim_figure_that_is_not_a_number():
+    with pytest.raises(MeasureError, match="i1_ma=1.3O is not a number"):
+        read_sim_figures("op tt: i1_ma=1.3O, il_ma=1.09\n")
