@@ -167,7 +167,7 @@ The model is memoryless in its large-signal part, so its IIP3 is the low-frequen
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both end SIGNOFF PASS. The two stretch rows in signoff/pending are printed as missed and gate nothing.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna.toml` and `signoff run signoff/lna_core.toml` both end SIGNOFF PASS. The stretch rows in signoff/pending, the two of the specification and the bleeder benefit at every corner, are printed as missed and gate nothing.
 
 | Command | What it does |
 |---|---|
