@@ -10,7 +10,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := mkdir -p build/tmp && TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) \
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check test signoff crossings breakdown sweep twotone compression clean layout layout-png plots
+.PHONY: all check test signoff crossings breakdown sweep twotone compression clean layout layout-png lef plots
 
 all: layout
 	mkdir -p build
@@ -28,7 +28,12 @@ layout:
 layout-png: layout
 	$(KLAYOUT) -r layout/plot.py
 
-signoff: layout
+lef: layout
+	mkdir -p build/lef
+	rm -f build/lef/lna_core.lef
+	$(KLAYOUT) -r layout/abstract.py
+
+signoff: lef
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
