@@ -54,14 +54,14 @@ vreplica_d replica_d 0 0
 vreplica_g replica_g 0 0
 vreplica_s replica_s 0 0
 vreplica_b replica_b 0 0
-xprobe_replica replica_d replica_g replica_s replica_b sg13_lv_nmos w=36u l=0.13u ng=16 as=7.515p ad=6.84p ps=47.18u pd=42.08u
+xprobe_replica replica_d replica_g replica_s replica_b sg13_lv_nmos w=13.5u l=0.13u ng=6 as=2.82p ad=2.57p ps=17.69u pd=15.78u
 
 
 vcascode_copy_d cascode_copy_d 0 0
 vcascode_copy_g cascode_copy_g 0 0
 vcascode_copy_s cascode_copy_s 0 0
 vcascode_copy_b cascode_copy_b 0 0
-xprobe_cascode_copy cascode_copy_d cascode_copy_g cascode_copy_s cascode_copy_b sg13_lv_nmos w=36u l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
+xprobe_cascode_copy cascode_copy_d cascode_copy_g cascode_copy_s cascode_copy_b sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.66p ps=18.96u pd=16.66u
 
 vm5_replica_d m5_replica_d 0 0
 vm5_replica_g m5_replica_g 0 0
@@ -73,7 +73,7 @@ vreplica_feed_d replica_feed_d 0 0
 vreplica_feed_g replica_feed_g 0 0
 vreplica_feed_s replica_feed_s 0 0
 vreplica_feed_b replica_feed_b 0 0
-xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
+xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=83u l=2u ng=20 as=16.93p ad=15.77p ps=101.4u pd=92.3u
 
 vm5_replica_sink_d m5_replica_sink_d 0 0
 vm5_replica_sink_g m5_replica_sink_g 0 0
@@ -85,13 +85,13 @@ vtail_a_d tail_a_d 0 0
 vtail_a_g tail_a_g 0 0
 vtail_a_s tail_a_s 0 0
 vtail_a_b tail_a_b 0 0
-xprobe_tail_a tail_a_d tail_a_g tail_a_s tail_a_b sg13_lv_nmos w=30u l=1u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xprobe_tail_a tail_a_d tail_a_g tail_a_s tail_a_b sg13_lv_nmos w=30u l=1u ng=6 as=7.8p ad=5.7p ps=42.88u pd=32.28u
 
 vtail_b_d tail_b_d 0 0
 vtail_b_g tail_b_g 0 0
 vtail_b_s tail_b_s 0 0
 vtail_b_b tail_b_b 0 0
-xprobe_tail_b tail_b_d tail_b_g tail_b_s tail_b_b sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xprobe_tail_b tail_b_d tail_b_g tail_b_s tail_b_b sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
 
 vpair_a1_d pair_a1_d 0 0
 vpair_a1_g pair_a1_g 0 0
@@ -121,38 +121,50 @@ voutput_stage_d output_stage_d 0 0
 voutput_stage_g output_stage_g 0 0
 voutput_stage_s output_stage_s 0 0
 voutput_stage_b output_stage_b 0 0
-xprobe_output_stage output_stage_d output_stage_g output_stage_s output_stage_b sg13_lv_pmos w=45.6u l=2u ng=4 as=12.08p ad=8.664p ps=70.52u pd=47.12u
+xprobe_output_stage output_stage_d output_stage_g output_stage_s output_stage_b sg13_lv_pmos w=45.6u l=2u ng=4 as=12.08p ad=8.664p ps=69.4u pd=46.12u
 
 voutput_sink_d output_sink_d 0 0
 voutput_sink_g output_sink_g 0 0
 voutput_sink_s output_sink_s 0 0
 voutput_sink_b output_sink_b 0 0
-xprobe_output_sink output_sink_d output_sink_g output_sink_s output_sink_b sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xprobe_output_sink output_sink_d output_sink_g output_sink_s output_sink_b sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
 
 
 vcascode_feed_d cascode_feed_d 0 0
 vcascode_feed_g cascode_feed_g 0 0
 vcascode_feed_s cascode_feed_s 0 0
 vcascode_feed_b cascode_feed_b 0 0
-xprobe_cascode_feed cascode_feed_d cascode_feed_g cascode_feed_s cascode_feed_b sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xprobe_cascode_feed cascode_feed_d cascode_feed_g cascode_feed_s cascode_feed_b sg13_lv_pmos w=200u l=0.5u ng=40 as=42p ad=36p ps=256.8u pd=223.2u
+
+vshift_sink_d shift_sink_d 0 0
+vshift_sink_g shift_sink_g 0 0
+vshift_sink_s shift_sink_s 0 0
+vshift_sink_b shift_sink_b 0 0
+xprobe_shift_sink shift_sink_d shift_sink_g shift_sink_s shift_sink_b sg13_lv_nmos w=15u l=1u ng=3 as=3.9p ad=2.85p ps=21.44u pd=16.14u
 
 vshifter_feed_d shifter_feed_d 0 0
 vshifter_feed_g shifter_feed_g 0 0
 vshifter_feed_s shifter_feed_s 0 0
 vshifter_feed_b shifter_feed_b 0 0
-xprobe_shifter_feed shifter_feed_d shifter_feed_g shifter_feed_s shifter_feed_b sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xprobe_shifter_feed shifter_feed_d shifter_feed_g shifter_feed_s shifter_feed_b sg13_lv_pmos w=8u l=2u ng=2 as=1.96p ad=1.04p ps=12.56u pd=6.28u
 
 vtail_feed_d tail_feed_d 0 0
 vtail_feed_g tail_feed_g 0 0
 vtail_feed_s tail_feed_s 0 0
 vtail_feed_b tail_feed_b 0 0
-xprobe_tail_feed tail_feed_d tail_feed_g tail_feed_s tail_feed_b sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xprobe_tail_feed tail_feed_d tail_feed_g tail_feed_s tail_feed_b sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
+
+vcascode_reference_d cascode_reference_d 0 0
+vcascode_reference_g cascode_reference_g 0 0
+vcascode_reference_s cascode_reference_s 0 0
+vcascode_reference_b cascode_reference_b 0 0
+xprobe_cascode_reference cascode_reference_d cascode_reference_g cascode_reference_s cascode_reference_b sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 vreference_mirror_d reference_mirror_d 0 0
 vreference_mirror_g reference_mirror_g 0 0
 vreference_mirror_s reference_mirror_s 0 0
 vreference_mirror_b reference_mirror_b 0 0
-xprobe_reference_mirror reference_mirror_d reference_mirror_g reference_mirror_s reference_mirror_b sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+xprobe_reference_mirror reference_mirror_d reference_mirror_g reference_mirror_s reference_mirror_b sg13_lv_nmos w=8u l=4u ng=4 as=1.82p ad=1.52p ps=11.82u pd=9.52u
 
 .control
 op
@@ -170,14 +182,14 @@ alter vm5_s dc = v(xcore.xbleeder.s5)
 alter vm5_b dc = v(xcore.xbleeder.s5)
 alter vreplica_d dc = v(xcore.xbias.drep)
 alter vreplica_g dc = v(xcore.xbias.grep)
-alter vcascode_copy_d dc = v(xcore.xbias.grep)
+alter vcascode_copy_d dc = v(xcore.xbias.dcr)
 alter vcascode_copy_g dc = v(xcore.vcas)
 alter vcascode_copy_s dc = v(xcore.xbias.drep)
 alter vm5_replica_d dc = v(xcore.vbp)
 alter vm5_replica_g dc = v(xcore.vbp)
 alter vm5_replica_s dc = v(xcore.xbias.source5)
 alter vm5_replica_b dc = v(xcore.xbias.source5)
-alter vreplica_feed_d dc = v(xcore.xbias.grep)
+alter vreplica_feed_d dc = v(xcore.xbias.dcr)
 alter vreplica_feed_g dc = v(xcore.xbias.pg)
 alter vreplica_feed_s dc = v(vdd)
 alter vreplica_feed_b dc = v(vdd)
@@ -206,9 +218,11 @@ alter voutput_stage_b dc = v(vdd)
 alter voutput_sink_d dc = v(xcore.xbias.drive)
 alter voutput_sink_g dc = v(xcore.xbias.tailgate)
 alter vcascode_feed_d dc = v(xcore.vcas)
-alter vcascode_feed_g dc = v(xcore.xbias.pg)
+alter vcascode_feed_g dc = v(xcore.xbias.pgc)
 alter vcascode_feed_s dc = v(vdd)
 alter vcascode_feed_b dc = v(vdd)
+alter vshift_sink_d dc = v(xcore.xbias.grep)
+alter vshift_sink_g dc = v(xcore.xbias.tailgate)
 alter vshifter_feed_d dc = v(xcore.xbias.shift1)
 alter vshifter_feed_g dc = v(xcore.xbias.pg)
 alter vshifter_feed_s dc = v(vdd)
@@ -217,6 +231,8 @@ alter vtail_feed_d dc = v(xcore.xbias.tailgate)
 alter vtail_feed_g dc = v(xcore.xbias.pg)
 alter vtail_feed_s dc = v(vdd)
 alter vtail_feed_b dc = v(vdd)
+alter vcascode_reference_d dc = v(xcore.xbias.pgc)
+alter vcascode_reference_g dc = v(iref)
 alter vreference_mirror_d dc = v(xcore.xbias.pg)
 alter vreference_mirror_g dc = v(iref)
 op
@@ -249,6 +265,8 @@ let margin_output_sink_mv = 1000 * (@n.xprobe_output_sink.nsg13_lv_nmos[vds] - @
 let margin_cascode_feed_mv = 1000 * (abs(@n.xprobe_cascode_feed.nsg13_lv_pmos[vds]) - abs(@n.xprobe_cascode_feed.nsg13_lv_pmos[vdss]))
 let margin_shifter_feed_mv = 1000 * (abs(@n.xprobe_shifter_feed.nsg13_lv_pmos[vds]) - abs(@n.xprobe_shifter_feed.nsg13_lv_pmos[vdss]))
 let margin_tail_feed_mv = 1000 * (abs(@n.xprobe_tail_feed.nsg13_lv_pmos[vds]) - abs(@n.xprobe_tail_feed.nsg13_lv_pmos[vdss]))
+let margin_shift_sink_mv = 1000 * (@n.xprobe_shift_sink.nsg13_lv_nmos[vds] - @n.xprobe_shift_sink.nsg13_lv_nmos[vdss])
+let margin_cascode_reference_mv = 1000 * (@n.xprobe_cascode_reference.nsg13_lv_nmos[vds] - @n.xprobe_cascode_reference.nsg13_lv_nmos[vdss])
 let margin_reference_mirror_mv = 1000 * (@n.xprobe_reference_mirror.nsg13_lv_nmos[vds] - @n.xprobe_reference_mirror.nsg13_lv_nmos[vdss])
 
 * the least of the bias amplifier's four input devices
@@ -264,8 +282,7 @@ if margin_pair_b2_mv < margin_amplifier_pairs_mv
 end
 
 
-* the least margin of the devices that must stay saturated. the cascode copy
-* and the cascode-gate feed only set a level, and are printed beside it
+* the least margin of every device that must stay saturated
 let margin_least_mv = margin_m1_mv
 if margin_m3_mv < margin_least_mv
   let margin_least_mv = margin_m3_mv
@@ -309,15 +326,26 @@ end
 if margin_reference_mirror_mv < margin_least_mv
   let margin_least_mv = margin_reference_mirror_mv
 end
-print margin_m1_mv margin_m3_mv margin_m5_mv margin_replica_mv margin_m5_replica_mv margin_replica_feed_mv margin_m5_replica_sink_mv margin_tail_a_mv margin_tail_b_mv margin_output_stage_mv margin_output_sink_mv margin_amplifier_pairs_mv margin_shifter_feed_mv margin_tail_feed_mv margin_reference_mirror_mv margin_least_mv margin_cascode_copy_mv margin_cascode_feed_mv
+if margin_cascode_copy_mv < margin_least_mv
+  let margin_least_mv = margin_cascode_copy_mv
+end
+if margin_cascode_feed_mv < margin_least_mv
+  let margin_least_mv = margin_cascode_feed_mv
+end
+if margin_shift_sink_mv < margin_least_mv
+  let margin_least_mv = margin_shift_sink_mv
+end
+if margin_cascode_reference_mv < margin_least_mv
+  let margin_least_mv = margin_cascode_reference_mv
+end
+print margin_m1_mv margin_m3_mv margin_m5_mv margin_replica_mv margin_cascode_copy_mv margin_m5_replica_mv margin_replica_feed_mv margin_m5_replica_sink_mv margin_tail_a_mv margin_tail_b_mv margin_output_stage_mv margin_output_sink_mv margin_amplifier_pairs_mv margin_shifter_feed_mv margin_tail_feed_mv margin_reference_mirror_mv margin_cascode_feed_mv margin_shift_sink_mv margin_cascode_reference_mv margin_least_mv
 
-let out_dc_v = v(outp)
 let xp_v = v(xcore.xp)
 let vcas_v = v(xcore.vcas)
 let vbn_v = v(xcore.vbn)
 let vbp_v = v(xcore.vbp)
 let pins_v = v(inp)
-print out_dc_v xp_v vcas_v vbn_v vbp_v pins_v
+print xp_v vcas_v vbn_v vbp_v pins_v
 set i1_deck_ma = "$&i1_ma"
 
 * i1 against its value with the coil model's own series resistance

@@ -9,29 +9,44 @@ xinvp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * reference diode, 50 uA in
 xmref iref iref vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
-* nmos mirror, 50 uA to the pmos diode
-xmnp pg iref vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+* nmos mirrors: 25 uA to the pmos diode, 6.25 uA to the cascode-gate reference
+xmnp pg iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=1.82p ad=1.52p ps=11.82u pd=9.52u
+xmnc pgc iref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pmos mirrors: 500 uA into the m1 replica, 100 uA into the cascode diode,
-* 25 uA into each level shifter and into the tail diode
-xmpref pg pg vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xmprep grep pg vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41p ad=38p ps=228.2u pd=207.6u
-xmpcas vcas pg vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmps1 shift1 pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmps2 shift2 pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpt tailgate pg vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* pmos mirrors at 2 um length and 2.5 uA/um, where their vt mismatch costs
+* little current: 208 uA into the m1 replica and its level shift, 20 uA into
+* each level shifter, 25 uA into the tail diode
+xmpref pg pg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
+xmprep dcr pg vdd vdd sg13_lv_pmos w=83u l=2u ng=20 as=16.93p ad=15.77p ps=101.4u pd=92.3u
+xmps1 shift1 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.96p ad=1.04p ps=12.56u pd=6.28u
+xmps2 shift2 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.96p ad=1.04p ps=12.56u pd=6.28u
+xmpt tailgate pg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
 
-* pair tails, 20 and 27 uA, and 100 uA under the m5 replica, from a diode at
-* low density, so that they keep their current with vbp down to 0.2 V
+* cascode-gate feed, 25 uA at 0.125 uA/um. deep in weak inversion its vdsat is
+* near 0.13 V at 85 C, so that it stays saturated with vcas 0.19 V under a
+* supply of 1.14 V at ss
+xmpcr pgc pgc vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=10.5p ad=9p ps=64.2u pd=55.8u
+xmpcas vcas pgc vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=42p ad=36p ps=256.8u pd=223.2u
+
+* pair tails, 18.8 and 25 uA, 94 uA under the m5 replica and 9.4 uA for the
+* level shift, from a diode at low density, so that they keep their current
+* with vbp down to 0.2 V
 xmtd tailgate tailgate vss vss sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
 xmta tail_a tailgate vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.8p ad=5.7p ps=42.88u pd=32.28u
 xmn5 vbp tailgate vss vss sg13_lv_nmos w=150u l=1u ng=30 as=29.3p ad=28.5p ps=191.8u pd=161.4u
 xmtb tail_b tailgate vss vss sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
+xmshift grep tailgate vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.9p ad=2.85p ps=21.44u pd=16.14u
 
-* m1 replica at 1/3, sixteen fingers of m1, its drain held near xp by a copy
-* of the cascode at m3's density
-xmcr grep vcas drep vss sg13_lv_nmos w=36u l=0.13u ng=18 as=7.44p ad=6.84p ps=47.44u pd=42.84u
-xmrep drep grep vss vss sg13_lv_nmos w=36u l=0.13u ng=16 as=7.515p ad=6.84p ps=47.18u pd=42.08u
+* m1 replica at 1/8, six fingers of m1, its drain held near xp by a copy of
+* the cascode at m3's density
+xmcr dcr vcas drep vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.66p ps=18.96u pd=16.66u
+xmrep drep grep vss vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=2.82p ad=2.57p ps=17.69u pd=15.78u
+
+* the replica's gate hangs 0.1 V under the cascode copy's drain, on 10 kohm
+* with the 9.4 uA sink, so that the copy stays saturated where the replica's
+* vgs is low (ff, 85 C). the cap keeps the replica's diode loop a single pole
+xrshift dcr grep vss rppd w=0.5u l=20u
+xcshift dcr grep cap_cmim w=17.6u l=17.6u
 
 * pins' common dc level, 40 kohm from each pin and 0.5 pF
 xrsense1 inp sense vss rppd w=0.5u l=76u
@@ -41,8 +56,10 @@ xcsense sense vss cap_cmim w=17.6u l=17.6u
 * vbn = grep + sense, a two-stage amplifier in unity feedback. two nmos pairs
 * share one mirror load: pair a compares vbn with grep, pair b adds the pins'
 * level, lifted by two matched pmos followers so that both pairs work at the
-* same common mode. pair b has 4/3 of pair a's tail so that vbn also makes up
-* the body effect of m1, whose source sits at the pins' level
+* same common mode. pair b has 4/3 of pair a's tail, which with the
+* followers' gain makes vbn move 1.2 times the pins' level and so makes up the
+* body effect of m1, whose source sits there. a larger ratio nears the point
+* where the path through m1 and the coil latches at fast_cold
 xmfs1 vss sense shift1 shift1 sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xmfs2 vss vss shift2 shift2 sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xma1 load vbn tail_a vss sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
@@ -67,10 +84,13 @@ xro drive vbn vss rppd w=0.5u l=2u
 xmr5 vbp vbp source5 source5 sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 xrr5 vdd source5 vdd rppd w=2u l=20.5u
 
-* cascode gate from a diode at five times the current density of m3 on
-* 100 mV of rppd, so that xp sits near 0.33 V whatever the process
-xmcb vcas vcas ycas vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrcb ycas ysw vss rppd w=2u l=8.5u
+* cascode gate from a diode at 1.4 times m3's current density on 10 kohm of
+* rppd. the 52 kohm from vdd adds current where vcas sits far below the
+* supply, so that xp rises at ff and at 1.26 V, where m1 needs the room, and
+* stays low at ss and 1.14 V, where the feed has none to spare
+xrtop vdd vcas vdd rppd w=0.5u l=100u
+xmcb vcas vcas ycas vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrcb ycas ysw vss rppd w=2u l=78u
 xscb ysw en vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u pd=4.36u
 
 * decoupling
@@ -85,6 +105,7 @@ xsgrep grep enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xsvbp vbp en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsvcas vcas en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xspg pg en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xspgc pgc en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsload load en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xsstage stage en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -27,6 +27,8 @@ PROBED = {
     "shifter_feed": ("lna_bias", "xmps1"),
     "tail_feed": ("lna_bias", "xmpt"),
     "reference_mirror": ("lna_bias", "xmnp"),
+    "cascode_reference": ("lna_bias", "xmnc"),
+    "shift_sink": ("lna_bias", "xmshift"),
 }
 SIZES = ("w", "l", "ng")
 
