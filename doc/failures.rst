@@ -72,7 +72,7 @@ The first layout placed the cross-coupling caps at the far ends of the core, so 
 Planted slip lost on the drawn core
 -----------------------------------
 
-The cross-coupling slip patched only the schematic of the input pair. Once the core was drawn, the benches simulate the extracted layout, so the patch changed nothing that was simulated and the fault check failed. The patch now changes the schematic and the layout script alike, which is the slip a designer makes in the design itself, and LVS still matches.
+The cross-coupling slip patched only the schematic of the input pair. Once the core was drawn, the benches simulate the extracted layout, so the patch changed nothing that was simulated and the fault check failed. The patch now changes the schematic and the layout script alike, which is the slip a designer makes in the design itself, and LVS still matches. Since the layout script reads its devices from circuits/, the patch changes the schematic only and the drawn core follows it.
 
 Device probes on the extracted core
 -----------------------------------

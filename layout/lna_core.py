@@ -1,93 +1,19 @@
 import os
+import sys
 
 import pya
 
-# device sizes, um (must follow circuits/). a size change is an edit here only
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import circuits  # noqa: E402
 
-PAIR = dict(w=108, l=0.13, ng=48)
+CORE = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuits", "lna_core.spice")
 PAIR_DUMMY_FINGERS = 4
-CROSS_CAP = dict(w=31.6, l=31.6)
-PAIR_GATE_FEED = dict(w=0.5, l=38)
-SENSE = dict(w=0.5, l=76)
-CASCODE = dict(w=42, l=0.13, ng=21)
-LOAD = dict(w=2, l=128)
-BLEEDER = dict(w=48, l=0.13, ng=24)
-BLEEDER_DEGENERATION = dict(w=16, l=20.5)
-BLEEDER_CAP = dict(w=25.8, l=25.8)
-BLEEDER_GATE_FEED = dict(w=0.5, l=38)
-
-# bias devices: name, model, size, nets
-# mos: d g s (nmos body vss; each pmos in a well of its own, tied to its source)
-# rppd: a b body (a body of vdd sits in a well tied to a, which is vdd); cmim: top bottom
-BIAS = [
-    ("xclamp", "nmos", dict(w=2, l=0.13, ng=1), ("iref", "enb", "vss")),
-    ("xmref", "nmos", dict(w=16, l=4, ng=8), ("iref", "iref", "vss")),
-    ("xmnp", "nmos", dict(w=16, l=4, ng=8), ("pg", "iref", "vss")),
-    ("xinvn", "nmos", dict(w=1, l=0.13, ng=1), ("enb", "en", "vss")),
-    ("xsvbn", "nmos", dict(w=1, l=0.13, ng=1), ("vbn", "enb", "vss")),
-    ("xsgrep", "nmos", dict(w=1, l=0.13, ng=1), ("grep", "enb", "vss")),
-    ("xmcr", "nmos", dict(w=36, l=0.13, ng=18), ("grep", "vcas", "drep")),
-    ("xmrep", "nmos", dict(w=36, l=0.13, ng=16), ("drep", "grep", "vss")),
-    ("xmcb", "nmos", dict(w=1, l=0.13, ng=1), ("vcas", "vcas", "ycas")),
-    ("xrcb", "rppd", dict(w=2, l=8.5), ("ycas", "ysw", "vss")),
-    ("xscb", "nmos", dict(w=4, l=0.13, ng=2), ("ysw", "en", "vss")),
-    ("xmtd", "nmos", dict(w=40, l=1, ng=8), ("tailgate", "tailgate", "vss")),
-    ("xmta", "nmos", dict(w=30, l=1, ng=6), ("tail_a", "tailgate", "vss")),
-    ("xma1", "nmos", dict(w=20, l=4, ng=4), ("load", "vbn", "tail_a")),
-    ("xma2", "nmos", dict(w=20, l=4, ng=4), ("stage", "grep", "tail_a")),
-    ("xmb1", "nmos", dict(w=20, l=4, ng=4), ("load", "shift2", "tail_b")),
-    ("xmb2", "nmos", dict(w=20, l=4, ng=4), ("stage", "shift1", "tail_b")),
-    ("xmtb", "nmos", dict(w=40, l=1, ng=8), ("tail_b", "tailgate", "vss")),
-    ("xmos", "nmos", dict(w=40, l=1, ng=8), ("drive", "tailgate", "vss")),
-    ("xrz", "rppd", dict(w=0.5, l=15), ("zero", "drive", "vss")),
-    ("xro", "rppd", dict(w=0.5, l=2), ("drive", "vbn", "vss")),
-    ("xmn5", "nmos", dict(w=150, l=1, ng=30), ("vbp", "tailgate", "vss")),
-    ("xinvp", "pmos", dict(w=2, l=0.13, ng=1), ("enb", "en", "vdd")),
-    ("xspg", "pmos", dict(w=2, l=0.13, ng=1), ("pg", "en", "vdd")),
-    ("xmpref", "pmos", dict(w=20, l=0.5, ng=2), ("pg", "pg", "vdd")),
-    ("xmprep", "pmos", dict(w=200, l=0.5, ng=20), ("grep", "pg", "vdd")),
-    ("xmpcas", "pmos", dict(w=40, l=0.5, ng=4), ("vcas", "pg", "vdd")),
-    ("xsvcas", "pmos", dict(w=2, l=0.13, ng=1), ("vcas", "en", "vdd")),
-    ("xmps1", "pmos", dict(w=10, l=0.5, ng=1), ("shift1", "pg", "vdd")),
-    ("xmfs1", "pmos", dict(w=16, l=2, ng=4), ("vss", "sense", "shift1")),
-    ("xmps2", "pmos", dict(w=10, l=0.5, ng=1), ("shift2", "pg", "vdd")),
-    ("xmfs2", "pmos", dict(w=16, l=2, ng=4), ("vss", "vss", "shift2")),
-    ("xmpt", "pmos", dict(w=10, l=0.5, ng=1), ("tailgate", "pg", "vdd")),
-    ("xmla", "pmos", dict(w=40, l=2, ng=4), ("load", "load", "vdd")),
-    ("xsload", "pmos", dict(w=2, l=0.13, ng=1), ("load", "en", "vdd")),
-    ("xmlb", "pmos", dict(w=40, l=2, ng=4), ("stage", "load", "vdd")),
-    ("xsstage", "pmos", dict(w=2, l=0.13, ng=1), ("stage", "en", "vdd")),
-    ("xmo", "pmos", dict(w=45.6, l=2, ng=4), ("drive", "stage", "vdd")),
-    ("xmr5", "pmos", dict(w=6, l=0.13, ng=3), ("vbp", "vbp", "source5")),
-    ("xrr5", "rppd", dict(w=2, l=20.5), ("vdd", "source5", "vdd")),
-    ("xsvbp", "pmos", dict(w=2, l=0.13, ng=1), ("vbp", "en", "vdd")),
-    ("xcsense", "cmim", dict(w=17.6, l=17.6), ("sense", "vss")),
-    ("xcc", "cmim", dict(w=25.8, l=25.8), ("stage", "zero")),
-    ("xcvbn", "cmim", dict(w=20, l=20), ("vbn", "vss")),
-    ("xcvbp", "cmim", dict(w=20, l=20), ("vdd", "vbp")),
-    ("xcvcas", "cmim", dict(w=30, l=30), ("vcas", "vss")),
-]
-
-# nets of the core's blocks, as the extracted netlist names them (with _ for .)
-CORE_NETS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "vss",
-             "xp", "xn", "vbn", "vbp", "vcas"]
-INNER = {"gp": "xpair.gp", "gn": "xpair.gn", "g5": "xbleeder.g5", "g6": "xbleeder.g6",
-         "s5": "xbleeder.s5", "s6": "xbleeder.s6"}
-PORTS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "vss"]
 
 # the two halves of every rf net, mirrored about x = 0 (p on the left)
 PAIRS = [("inp", "inn"), ("xp", "xn"), ("gp", "gn"), ("g5", "g6"), ("s5", "s6"),
          ("outp", "outn"), ("blp", "bln")]
 MIRROR = {p: n for p, n in PAIRS}
 MIRROR.update({n: p for p, n in PAIRS})
-
-
-def net_label(net):
-    """the name that the extracted netlist gives a net of the layout"""
-    if net in CORE_NETS:
-        return net
-    return INNER.get(net, f"xbias.{net}")
-
 
 # track widths, um
 WIDE = 2.0
@@ -113,9 +39,116 @@ METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
 
 
-
 class LayoutError(Exception):
     """a drawing that would not match its schematic or rules (klayout exits 0 on SystemExit)"""
+
+
+# devices as circuits/ holds them
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
+TERMINALS = {"nmos": 4, "pmos": 4, "rppd": 3, "rsil": 3, "cmim": 2}
+
+
+class Device:
+    """one element of a block, with its nets named as in the core (body apart)"""
+
+    def __init__(self, block, name, kind, size, nets, body):
+        self.block = block
+        self.name = name
+        self.key = f"{block}.{name}"
+        self.kind = kind
+        self.size = size
+        self.nets = nets
+        self.body = body
+
+
+def microns(key, params, name):
+    value = params.get(name)
+    if not isinstance(value, float):
+        raise LayoutError(f"{key}: no numeric {name}")
+    return round(value * 1e6, 4)
+
+
+def read_device(block, element, nets):
+    key = f"{block}.{element.name}"
+    kind = MODELS.get(element.model)
+    if kind is None:
+        raise LayoutError(f"{key}: no drawing for model {element.model}")
+    if len(nets) != TERMINALS[kind]:
+        raise LayoutError(f"{key}: {len(nets)} terminals for {element.model}")
+    params = element.params
+    if params.get("m", 1.0) != 1.0:
+        raise LayoutError(f"{key}: m = {params['m']}, give it as fingers or as devices of its own")
+    size = {"w": microns(key, params, "w"), "l": microns(key, params, "l")}
+    if kind in ("nmos", "pmos"):
+        fingers = params.get("ng", 1.0)
+        if not isinstance(fingers, float) or fingers != int(fingers) or fingers < 1:
+            raise LayoutError(f"{key}: ng = {fingers}")
+        size["ng"] = int(fingers)
+        return Device(block, element.name, kind, size, tuple(nets[:3]), nets[3])
+    if kind == "cmim":
+        return Device(block, element.name, kind, size, tuple(nets), None)
+    if params.get("b", 0.0) != 0.0:
+        raise LayoutError(f"{key}: bent resistors are not drawn")
+    return Device(block, element.name, kind, size, tuple(nets[:2]), nets[2])
+
+
+def read_core(path):
+    """the core's nets, ports, net labels and devices"""
+    try:
+        subcircuits = circuits.read(path)
+    except (OSError, circuits.CircuitError) as error:
+        raise LayoutError(f"{path}: {error}")
+    core = subcircuits.get("lna_core")
+    if core is None:
+        raise LayoutError(f"{path}: no subcircuit lna_core")
+    nets = list(core.ports)
+    blocks = []
+    for instance in core.elements:
+        block = subcircuits.get(instance.model)
+        if block is None or len(block.ports) != len(instance.nodes):
+            raise LayoutError(f"{instance.name}: no subcircuit {instance.model} of {len(instance.nodes)} ports")
+        blocks.append((instance.name, block, dict(zip(block.ports, instance.nodes))))
+        nets += [node for node in instance.nodes if node not in nets]
+
+    # an inner net keeps its own name unless the core or another block has it too
+    owners = {}
+    for name, block, ports in blocks:
+        for element in block.elements:
+            for node in element.nodes:
+                if node not in ports:
+                    owners.setdefault(node, set()).add(name)
+    labels = {net: net for net in nets}
+    devices = {}
+    for name, block, ports in blocks:
+        for element in block.elements:
+            mapped = []
+            for node in element.nodes:
+                if node in ports:
+                    mapped.append(ports[node])
+                    continue
+                net = f"{name}.{node}" if node in nets or len(owners[node]) > 1 else node
+                labels[net] = f"{name}.{node}"
+                mapped.append(net)
+            device = read_device(name, element, mapped)
+            devices[device.key] = device
+    return nets, list(core.ports), labels, devices
+
+
+CORE_NETS, PORTS, LABELS, DEVICES = read_core(CORE)
+drawn = set()
+
+
+def device(block, name):
+    key = f"{block}.{name}"
+    if key not in DEVICES:
+        raise LayoutError(f"{key} is not in {CORE}")
+    return DEVICES[key]
+
+
+def net_label(net):
+    """the name that the extracted netlist gives a net of the layout"""
+    return LABELS[net]
 
 
 layout = pya.Layout()
@@ -183,11 +216,23 @@ class Part:
         self.box = cell.dbbox()
         self.twin = None
         self.well = None
+        self.device = None
 
-    def mirror(self):
-        """the same cell for the other half, with the other side's nets"""
-        twin = Part(self.cell, self.pins, {key: MIRROR.get(net, net) for key, net in self.nets.items()}, self.width)
+    def mirror(self, other=None):
+        """the same cell for the other half, whose device must be this one's mirror image"""
+        nets = {key: MIRROR.get(net, net) for key, net in self.nets.items()}
+        own = self.device
+        if other is not None:
+            if own.kind in ("nmos", "pmos"):
+                same = nets == dict(zip("dgs", other.nets)) and other.body == MIRROR.get(own.body, own.body)
+            else:
+                same = sorted(nets.values()) == sorted(other.nets) and other.body == own.body
+            if other.kind != own.kind or other.size != own.size or not same:
+                raise LayoutError(f"{other.key} is no mirror image of {own.key}")
+            drawn.add(other.key)
+        twin = Part(self.cell, self.pins, nets, self.width)
         twin.well = MIRROR.get(self.well, self.well)
+        twin.device = other
         self.twin = twin
         return twin
 
@@ -313,8 +358,40 @@ def resistor(name, model, w, l, nets, rf=False, well=None, tie=False):
     return part
 
 
-def mos_part(name, model, size, nets, rf=False):
-    return mos(name, model, size["w"], size["l"], size["ng"], nets, rf)
+def cell_name(item):
+    return item.key.replace(".", "_")
+
+
+def mos_part(item, rf=False):
+    if item.kind == "nmos" and item.body != "vss":
+        raise LayoutError(f"{item.key}: an nmos body on {item.body}, not vss")
+    if item.kind == "pmos" and item.body != item.nets[2]:
+        raise LayoutError(f"{item.key}: a pmos body on {item.body}, not on its own source")
+    part = mos(cell_name(item), item.kind, item.size["w"], item.size["l"], item.size["ng"], item.nets, rf)
+    part.device = item
+    drawn.add(item.key)
+    return part
+
+
+def resistor_part(item, inner=None, rf=False):
+    """a resistor with inner at its second head; a vdd body is a well, tied when a head is on vdd"""
+    nets = item.nets
+    if inner is not None:
+        if inner not in nets:
+            raise LayoutError(f"{item.key}: no terminal on {inner}")
+        nets = (nets[0] if nets[1] == inner else nets[1], inner)
+    if item.body == "vss":
+        well, tie = None, False
+    elif item.body == "vdd":
+        if nets[1] == "vdd" and nets[0] != "vdd" and inner is None:
+            nets = nets[::-1]
+        well, tie = "vdd", nets[0] == "vdd"
+    else:
+        raise LayoutError(f"{item.key}: a resistor body on {item.body}")
+    part = resistor(cell_name(item), item.kind, item.size["w"], item.size["l"], nets, rf, well, tie)
+    part.device = item
+    drawn.add(item.key)
+    return part
 
 
 # placement helpers
@@ -455,6 +532,12 @@ class Channel:
     def band(self, net, x):
         return self.y[self.slot(net, x)[0]]
 
+    def nets(self):
+        return [net for left, right, _ in self.slots for net in dict.fromkeys((left, right))]
+
+    def holds(self, net):
+        return net in self.nets()
+
     def center(self, net, x):
         return sum(self.band(net, x)) / 2
 
@@ -528,11 +611,13 @@ def riser(net, x, channels, width=PIN):
         channel.touch(net, x - width / 2, x + width / 2)
 
 
-def capacitor(name, size, nets, channel, x, mirror=False, bottom=None):
+def capacitor(item, channel, x, mirror=False, bottom=None):
     """a cmim over a channel; bottom plate and top plate reach their tracks"""
-    cell = layout.create_cell(name)
+    name, size = item.key, item.size
+    cell = layout.create_cell(cell_name(item))
     pcell(cell, "cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"})
-    top_net, bottom_net = nets
+    top_net, bottom_net = item.nets
+    drawn.add(item.key)
     sign = -1 if mirror else 1
     ends = (x + sign * (size["w"] + 2.1), x - sign * 2.1)
     bands = [channel.band(top_net, ends[0]), channel.band(bottom_net, ends[1])]
@@ -619,21 +704,49 @@ def well_over(boxes):
 
 # parts
 
-def bias_parts():
+def bias_parts(items):
     nmos, pmos, caps = [], [], []
-    for name, model, size, nets in BIAS:
-        if model in ("nmos", "pmos"):
-            (nmos if model == "nmos" else pmos).append(mos_part(name, model, size, nets))
-        elif model == "cmim":
-            caps.append((name, size, nets))
+    for item in items:
+        if item.kind == "nmos":
+            nmos.append(mos_part(item))
+        elif item.kind == "pmos":
+            pmos.append(mos_part(item))
+        elif item.kind == "cmim":
+            caps.append(item)
+        elif item.body == "vdd" and "vdd" not in item.nets:
+            raise LayoutError(f"{item.key}: a well on vdd with no head on vdd to tie it")
         else:
-            a, b, body = nets
-            part = resistor(name, model, size["w"], size["l"], (a, b),
-                            well="vdd" if body == "vdd" else None, tie=body == "vdd" and a == "vdd")
-            if body == "vdd" and a != "vdd":
-                raise LayoutError(f"{name}: a well body that is no terminal")
-            (pmos if body == "vdd" else nmos).append(part)
+            part = resistor_part(item)
+            (pmos if part.well else nmos).append(part)
     return nmos, pmos, caps
+
+
+def sense_feeds(items):
+    """the bias's resistors from inp and inn, which are drawn beside the pair"""
+    if not items:
+        return None, None
+    p = [item for item in items if "inp" in item.nets]
+    n = [item for item in items if "inn" in item.nets]
+    if len(items) != 2 or len(p) != 1 or len(n) != 1 or p[0].kind not in ("rppd", "rsil") or "inn" in p[0].nets:
+        raise LayoutError(f"{', '.join(item.key for item in items)}: beside the pair, one resistor "
+                          "from each input is drawn")
+    return p[0], n[0]
+
+
+def channel_order(nets, caps):
+    """the caps' nets in the middle, each beside its partner where it can be, the rest around them"""
+    middle = []
+    for item in caps:
+        for net, partner in (item.nets, item.nets[::-1]):
+            if net in middle:
+                continue
+            if partner in middle:
+                middle.insert(middle.index(partner) + 1, net)
+            else:
+                middle.append(net)
+    others = [net for net in nets if net not in middle]
+    half = len(others) // 2
+    return others[:half] + middle + others[half:]
 
 
 # channels
@@ -646,19 +759,21 @@ def tracks(entries):
     """(net or pair, width): supplies wide, the nets that carry I1, IL or I5 at rf width"""
     widths = {"vdd": WIDE, "vss": WIDE}
     widths.update({net: RF for pair in ("inp", "xp", "outp", "s5") for net in pair_of(pair)})
-    return [(entry, widths.get(entry if isinstance(entry, str) else entry[0], NARROW)) for entry in entries]
+    return [(entry, widths.get(entry if isinstance(entry, str) or entry is None else entry[0], NARROW))
+            for entry in entries]
 
 
-# every bias net, the caps' nets in the middle, where the caps over the channel reach both of theirs
-middle = ["sense", "vcas", "vbn", "vss", "vdd", "vbp", "stage", "zero"]
-bias_all = []
-for _, _, _, nets in BIAS:
-    bias_all += [net for net in nets if net not in bias_all]
-others = [net for net in bias_all if net not in middle]
-bias_nets = others[:len(others) // 2] + [net for net in middle if net in bias_all] + others[len(others) // 2:]
-bias_channel = Channel("bias", tracks(bias_nets))
+bias_devices = [item for item in DEVICES.values() if item.block == "xbias"]
+feed_p, feed_n = sense_feeds([item for item in bias_devices if {"inp", "inn"} & set(item.nets)])
+bias_devices = [item for item in bias_devices if item not in (feed_p, feed_n)]
+sense_net = None if feed_p is None else [net for net in feed_p.nets if net != "inp"][0]
+bias_all = ["vss"]
+for item in bias_devices:
+    bias_all += [net for net in item.nets if net not in bias_all]
+bias_channel = Channel("bias", tracks(channel_order(bias_all, [item for item in bias_devices
+                                                               if item.kind == "cmim"])))
 # the quiet sense track keeps the inputs' two tracks apart
-pair_channel = Channel("pair", tracks([pair_of("xp"), ("inn", "inp"), "sense", pair_of("inp"), "vbn",
+pair_channel = Channel("pair", tracks([pair_of("xp"), ("inn", "inp"), sense_net, pair_of("inp"), "vbn",
                                        pair_of("gp"), "vss"]))
 upper_channel = Channel("upper", tracks([pair_of("blp"), "vbp", pair_of("g5"), pair_of("s5"), pair_of("xp"),
                                          "vcas", "vdd", pair_of("outp"), "vss"]))
@@ -668,41 +783,47 @@ for channel in (bias_channel, pair_channel, upper_channel):
 
 # rf part, mirrored about x = 0: the p side's devices on the left
 
-dummy_size = dict(w=PAIR["w"] / PAIR["ng"] * PAIR_DUMMY_FINGERS, l=PAIR["l"], ng=PAIR_DUMMY_FINGERS)
-m1 = mos_part("xm1", "nmos", PAIR, ("xp", "gp", "inp"), rf=True)
-dummy = mos_part("pair_dummy", "nmos", dummy_size, ("vss", "vss", "vss"))
-pair_feed = resistor("xrg1", "rppd", PAIR_GATE_FEED["w"], PAIR_GATE_FEED["l"], ("vbn", "gp"))
-sense = resistor("xrsense1", "rppd", SENSE["w"], SENSE["l"], ("sense", "inp"), rf=True)   # inp at the inner end
-for part in (m1, dummy, pair_feed, sense):
-    part.mirror()
+xm1 = device("xpair", "xm1")
+m1 = mos_part(xm1, rf=True)
+m1.mirror(device("xpair", "xm2"))
+finger = xm1.size["w"] / xm1.size["ng"]
+dummy = mos("pair_dummy", "nmos", finger * PAIR_DUMMY_FINGERS, xm1.size["l"], PAIR_DUMMY_FINGERS, ("vss",) * 3)
+dummy.mirror()
+pair_feed = resistor_part(device("xpair", "xrg1"), inner=m1.nets["g"])
+pair_feed.mirror(device("xpair", "xrg2"))
+outside = [pair_feed]
+if feed_p is not None:
+    sense = resistor_part(feed_p, inner=m1.nets["s"], rf=True)
+    sense.mirror(feed_n)
+    outside.append(sense)
 pair = Row("up", pair_channel)
 ring_edge = fill(pair, [dummy, m1, dummy], -2.5, leftwards=True, gap=0.6)
 ring_left = ring_edge - 2.5
-fill(pair, [pair_feed, sense], ring_left - 2.0, leftwards=True)
+fill(pair, outside, ring_left - 2.0, leftwards=True)
 mirrored(pair)
 
-cascode = mos_part("xm3", "nmos", CASCODE, ("outp", "vcas", "xp"), rf=True)
-load = resistor("xrl1", "rsil", LOAD["w"], LOAD["l"], ("vdd", "outp"), rf=True)
-for part in (cascode, load):
-    part.mirror()
+cascode = mos_part(device("xcascode", "xm3"), rf=True)
+cascode.mirror(device("xcascode", "xm4"))
+load = resistor_part(device("xload", "xrl1"), rf=True)
+load.mirror(device("xload", "xrl2"))
 lower = Row("up", upper_channel)
 feedthrough = [(-FEEDTHROUGH, RF_PIN, -INFINITE, INFINITE), (FEEDTHROUGH, RF_PIN, -INFINITE, INFINITE)]
 fill(lower, [cascode, load], -FEEDTHROUGH - 2.0, leftwards=True)
 mirrored(lower)
 
-bleeder = mos_part("xm5", "pmos", BLEEDER, ("xp", "g5", "s5"), rf=True)
-degeneration = resistor("xr5", "rppd", BLEEDER_DEGENERATION["w"], BLEEDER_DEGENERATION["l"], ("vdd", "s5"),
-                        rf=True, well="vdd", tie=True)
-bleeder_feed = resistor("xrg5", "rppd", BLEEDER_GATE_FEED["w"], BLEEDER_GATE_FEED["l"], ("g5", "vbp"), well="vdd")
-for part in (bleeder, degeneration, bleeder_feed):
-    part.mirror()
+bleeder = mos_part(device("xbleeder", "xm5"), rf=True)
+bleeder.mirror(device("xbleeder", "xm6"))
+degeneration = resistor_part(device("xbleeder", "xr5"), rf=True)
+degeneration.mirror(device("xbleeder", "xr6"))
+bleeder_feed = resistor_part(device("xbleeder", "xrg1"))
+bleeder_feed.mirror(device("xbleeder", "xrg2"))
 upper = Row("down", upper_channel)
 fill(upper, [bleeder, degeneration, bleeder_feed], -FEEDTHROUGH - 2.0, lower.all_columns() + feedthrough,
      leftwards=True)
 mirrored(upper)
 
 # bias block: nmos and vss resistors face down, pmos and wells face up, one channel between
-bias_nmos, bias_pmos, bias_caps = bias_parts()
+bias_nmos, bias_pmos, bias_caps = bias_parts(bias_devices)
 bias_top = Row("down", bias_channel)
 end = fill(bias_top, bias_nmos, 0.0)
 bias_bottom = Row("up", bias_channel)
@@ -726,7 +847,8 @@ bias_tap_top = tap_strip("ptap1", left - 3.0, right + 3.0, bias_tap_bottom, "vss
                          [left - 2.0, right + 2.0])
 
 # the pair's caps, centred on the pair channel, may hang below the ring
-below = CROSS_CAP["l"] / 2 + 0.6 - (2 * 0.78 + 3.0 + pair.height() + 1.0 + pair_channel.height / 2)
+cross = [device("xpair", "xcc1"), device("xpair", "xcc2")]
+below = max(item.size["l"] for item in cross) / 2 + 0.6 - (2 * 0.78 + 3.0 + pair.height() + 1.0 + pair_channel.height / 2)
 ring_bottom = bias_tap_top + RF_CLEARANCE + max(0.0, below)
 ring_right = -ring_left
 y = tap_strip("ptap1", ring_left, ring_right, ring_bottom, "vss", pair_channel, []) + 1.5
@@ -752,7 +874,7 @@ y = upper_channel.top + 1.0
 place_row(upper, y, upper_channel)
 for sign in (-1, 1):
     well_over([box for part, box in upper.placed
-               if part.cell.name in ("xr5", "xrg5") and sign * box.center().x > 0])
+               if part.cell in (degeneration.cell, bleeder_feed.cell) and sign * box.center().x > 0])
 
 # xp and xn up from the pair to the cascodes and bleeders
 for net, x in (("xp", -FEEDTHROUGH), ("xn", FEEDTHROUGH)):
@@ -761,32 +883,33 @@ for net, x in (("xp", -FEEDTHROUGH), ("xn", FEEDTHROUGH)):
 # caps over the channel ends
 plates = []
 left, right = upper.span()
-x = left - 5.0 - BLEEDER_CAP["w"] - 0.6
-plates.append(capacitor("xcb1", BLEEDER_CAP, ("g5", "blp"), upper_channel, x))
-plates.append(capacitor("xcb2", BLEEDER_CAP, ("g6", "bln"), upper_channel, -x, mirror=True))
+for item, sign in ((device("xbleeder", "xcb1"), 1), (device("xbleeder", "xcb2"), -1)):
+    x = left - 5.0 - item.size["w"] - 0.6
+    plates.append(capacitor(item, upper_channel, sign * x, mirror=sign < 0))
 
 # cross-coupling caps over the gate feeds, beside the ring
-x = ring_left - 3.0 - CROSS_CAP["w"] - 0.6
-plates.append(capacitor("xcc1", CROSS_CAP, ("gp", "inn"), pair_channel, x))
-plates.append(capacitor("xcc2", CROSS_CAP, ("gn", "inp"), pair_channel, -x, mirror=True))
+for item, sign in zip(cross, (1, -1)):
+    x = ring_left - 3.0 - item.size["w"] - 0.6
+    plates.append(capacitor(item, pair_channel, sign * x, mirror=sign < 0))
 
 if min(box.bottom for box in plates) < bias_tap_top + RF_CLEARANCE:
     raise LayoutError("the rf caps come within the coupling halo of the bias block")
 
 x = span_bias[0] + 2.0
-for name, size, nets in bias_caps:
-    plates.append(capacitor(name, size, nets, bias_channel, x))
-    x += size["w"] + 9.0
+for item in bias_caps:
+    plates.append(capacitor(item, bias_channel, x))
+    x += item.size["w"] + 9.0
 
 # bias nets up both sides, mirrored, outside everything
 edge = max([abs(box.left) for box in plates] + [abs(box.right) for box in plates]
            + [abs(value) for row in (pair, lower, upper, bias_top, bias_bottom) for value in row.span()]) + 4.0
+risers = [net for net in bias_channel.nets() if pair_channel.holds(net) or upper_channel.holds(net)]
 x = edge
-for net, channels, width in (
-        ("sense", [bias_channel, pair_channel], PIN), ("vbn", [bias_channel, pair_channel], PIN),
-        ("vss", [bias_channel, pair_channel, upper_channel], PIN),
-        ("vcas", [bias_channel, upper_channel], PIN), ("vbp", [bias_channel, upper_channel], PIN),
-        ("vdd", [bias_channel, upper_channel], WIDE)):
+
+# the pair's nets innermost, the supply outermost
+for net in sorted(risers, key=lambda net: (upper_channel.holds(net), not pair_channel.holds(net), net == "vdd")):
+    channels = [channel for channel in (bias_channel, pair_channel, upper_channel) if channel.holds(net)]
+    width = WIDE if net == "vdd" else PIN
     x += RISER_PITCH / 2 + width / 2
     for sign in (-1, 1):
         riser(net, sign * x, channels, width)
@@ -808,6 +931,9 @@ for channel in (upper_channel, pair_channel, bias_channel):
 missing = set(PORTS) - named
 if missing:
     raise LayoutError(f"unlabelled ports: {sorted(missing)}")
+missing = set(DEVICES) - drawn
+if missing:
+    raise LayoutError(f"devices of {CORE} not drawn: {sorted(missing)}")
 
 if os.environ.get("LAYOUT_DEBUG"):
     for name, row in (("pair", pair), ("lower", lower), ("upper", upper), ("bias_top", bias_top),

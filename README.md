@@ -70,7 +70,7 @@ The sizes come from the recorded sweep in runs/sweep.txt (`make sweep`, schemati
 
 ## Layout
 
-layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. The RF part is drawn mirror-exact: the p side's devices and tracks on the left of the axis are the mirror images of the n side's on the right, for inp/inn, xp/xn, outp/outn, blp/bln, the pair's and the bleeders' gate nets and the bleeders' source nets. M1 and M2 are therefore not interleaved across the axis, because xp's tracks would have to cross xn's. M1 is one 48-finger device on the left and M2 its mirror on the right, each with four dummy fingers at both ends, inside one substrate ring. inp and inn cross once at the axis, one over in metal5 and the other under in metal3, and the sense track runs between them. Each PMOS sits in a well of its own tied to its source. Every port and every inner net that a bench probes is labelled in the top cell. The RF tracks are 1 um of metal4, within the 2 mA/um that the SG13G2 process specification allows for metal2 to metal5 (section 2.15, "Maximum Current Densities") at the 1.7 mA that I1 reaches at the fast corners (`op` bench, extracted). The via count at each change of layer was not checked against its 0.4 mA per via. doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
+layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). It reads the model, size and nets of every device from the subcircuits in circuits/ (through layout/circuits.py), so a change of size or wiring there is drawn without an edit of the script, which holds only placement, matching and wiring. The bias block is placed from whatever circuits/lna_bias.spice holds: nmos devices and resistors with a vss body in one row, pmos devices (each with its body on its own source) and resistors with a vdd body and one head on vdd in the other, and the caps (top plate first) over the channel between them. Its two sense resistors from inp and inn are drawn beside the pair. A device that the script cannot place, or an RF device that is not the mirror image of its twin, stops the build with a LayoutError. Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. The RF part is drawn mirror-exact: the p side's devices and tracks on the left of the axis are the mirror images of the n side's on the right, for inp/inn, xp/xn, outp/outn, blp/bln, the pair's and the bleeders' gate nets and the bleeders' source nets. M1 and M2 are therefore not interleaved across the axis, because xp's tracks would have to cross xn's. M1 is one 48-finger device on the left and M2 its mirror on the right, each with four dummy fingers at both ends, inside one substrate ring. inp and inn cross once at the axis, one over in metal5 and the other under in metal3, and the sense track runs between them. Each PMOS sits in a well of its own tied to its source. Every port and every inner net that a bench probes is labelled in the top cell. The RF tracks are 1 um of metal4, within the 2 mA/um that the SG13G2 process specification allows for metal2 to metal5 (section 2.15, "Maximum Current Densities") at the 1.7 mA that I1 reaches at the fast corners (`op` bench, extracted). The via count at each change of layer was not checked against its 0.4 mA per via. doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
 
 The `symmetry` bench reads the wiring capacitors of the extracted netlist and prints the asymmetry of each pair, at most 0.19% (inp against inn, 91.6 against 91.8 fF) against the 3% of the row `rf_symmetry` (`signoff run`, extracted).
 
@@ -189,7 +189,7 @@ The model bench prints the figures below, and writes model_nf.dat (model and tra
 | transfer_gain_error_db | first-order gain of the composed dc transfer against the small-signal gain from the source at 1.8 GHz | model_transfer, at most 2 dB |
 | gm1_ms, coupling, gm5_ms, bleeder_coupling, g_1g8_ms, g5_1g8_ms, il_ma | coefficients at 1.8 GHz, g5_1g8_ms being the bleeder's part of G | |
 
-The half circuit stands for the amplifier only while both sides are equal, which the row model_symmetry checks. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small, in the schematic and the layout alike, and that row catches it.
+The half circuit stands for the amplifier only while both sides are equal, which the row model_symmetry checks. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small in the schematic, which the layout follows, and that row catches it.
 
 The model is memoryless in its large-signal part, so its IIP3 is the low-frequency limit. The transistor two-tone runs of `make twotone` (runs/twotone.txt, extracted, tt) give 2.2, 0.2 and -0.5 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.9 dBm, which stands 3.7 dB above the transistors at 1.8 GHz. The design review (doc/design_review.rst, section "System model") gives the figures.
 
