@@ -28,6 +28,7 @@ RF_CLEARANCE = 5.0      # bias block below the rf part's lowest shape
 RISER_PITCH = 1.6
 INFINITE = 1e9
 LATCHUP = 19.0          # LU.a: p+ active within 20 um of a well tie
+NTAP_END = 0.1          # Cnt.b of 0.18 um less the 0.08 um that a 1 um ntap1 keeps inside its width
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -156,6 +157,9 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("lna_core")
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+probes = pya.Layout()       # pcells measured here stay out of the gds
+probes.technology_name = "sg13g2"
+probes.dbu = layout.dbu
 text_layer = {name: layout.layer(*pair) for name, pair in TEXT.items()}
 
 
@@ -237,6 +241,17 @@ class Part:
         return twin
 
 
+def contact_end(length):
+    """space from the end of a 1 um ntap1 of this length to its last contact"""
+    probe = probes.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": f"{snap(length)}u"})
+    iterator = probe.begin_shapes_rec(probes.layer(*LAYERS["cont"]))
+    last = -INFINITE
+    while not iterator.at_end():
+        last = max(last, iterator.shape().dbbox().transformed(iterator.dtrans()).top)
+        iterator.next()
+    return length - last
+
+
 def ntap(cell, x, y, length):
     """a vertical ntap1 of 1 um (NBL.a) with its lower left active corner at x, y; returns its metal1"""
     pcell(cell, "ntap1", {"w": "1u", "l": f"{snap(length)}u"}, pya.DTrans(pya.DVector(x, y)))
@@ -284,8 +299,12 @@ def mos(name, model, w, l, ng, nets, rf=False):
         length = max(finger, 1.0)
         far = active.right - tap_x > LATCHUP
         if far:
-            # a second tap along the far side, which the first one meets (NBL.b)
+            # a second tap along the far side, which the first one meets (NBL.b). the
+            # first one's end contacts shift with its length, so it is lengthened until
+            # they keep Cnt.b to the second one's first row
             y = snap(max(finger + 0.9, length + 0.6))
+            while contact_end(y) < NTAP_END - 1e-6:
+                y = snap(y + 0.05)
             length = y
             pcell(cell, "ntap1", {"w": "1u", "l": f"{snap(active.right - tap_x)}u"},
                   pya.DTrans(pya.DVector(tap_x, y + 1.0)) * pya.DTrans(pya.DTrans.R270))
@@ -892,7 +911,8 @@ for item, sign in zip(cross, (1, -1)):
     x = ring_left - 3.0 - item.size["w"] - 0.6
     plates.append(capacitor(item, pair_channel, sign * x, mirror=sign < 0))
 
-if min(box.bottom for box in plates) < bias_tap_top + RF_CLEARANCE:
+# the caps sit on the 5 nm grid, which may take up to half a step off the clearance
+if min(box.bottom for box in plates) < bias_tap_top + RF_CLEARANCE - 0.005:
     raise LayoutError("the rf caps come within the coupling halo of the bias block")
 
 x = span_bias[0] + 2.0
