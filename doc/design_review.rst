@@ -217,7 +217,7 @@ The drawn core of the previous design met every binding row, and its review foun
      - tran_settled opened its window where the supply had settled, so it could not fail. The mismatch headroom rows read probe copies with their own mismatch. The RF routing was not mirror-exact.
      - moderate
      - The p and n halves of every RF net are drawn as mirror images, and M1 and M2 are no longer interleaved across the axis (README, section "Layout"). inp and inn cross once at the axis. The window and the probes are not changed in this design.
-     - ``symmetry`` bench row ``rf_symmetry``: at most 0.19% (inp against inn) against 3%. tran_settled and the probe copies are not covered.
+     - ``symmetry`` bench row ``rf_symmetry``: at most 0.23% (inp against inn) against 3%. tran_settled and the probe copies are not covered.
    * - 16
      - An output common-mode loop for the bias fights every intended change of IL.
      - serious

@@ -21,9 +21,9 @@ RF = 1.0
 NARROW = 0.6
 TRACK_SPACE = 0.6
 PIN = 0.5
-RF_PIN = 1.0           # 1.6 mA of I1 at the fast corners, 2 mA/um and four vias of 0.4 mA
+RF_PIN = 1.3           # three via columns, six vias on a 1 um track
 FEEDTHROUGH = 3.5       # xp and xn rise from the pair to the cascode at -/+ this
-CROSSOVER = 1.0         # inp and inn cross at the axis within -/+ (this + RF)
+CROSSOVER = 1.0         # inp and inn cross at the axis within -/+ (this + RF_PIN)
 RF_CLEARANCE = 5.0      # bias block below the rf part's lowest shape
 RISER_PITCH = 1.6
 INFINITE = 1e9
@@ -38,6 +38,18 @@ LAYERS = {
 TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
+
+# fast-corner currents, mA (op bench, extracted)
+I1 = 1.7
+I5 = 0.98
+IL = 0.79
+# the most that a change of layer of these nets carries, for the risers and the crossover
+NET_CURRENT = {"inp": I1, "inn": I1, "xp": I1, "xn": I1, "s5": I5, "s6": I5, "outp": IL, "outn": IL,
+               "vdd": I5 + IL}
+
+# mA per via at 105 C (SG13G2 process specification, section 2.15, "Maximum Current Densities")
+VIA_LIMIT = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4}
+VIA_NAMES = {"v1": "via1", "v2": "via2", "v3": "via3", "v4": "via4"}
 
 
 class LayoutError(Exception):
@@ -184,14 +196,14 @@ def via_array(cell, name, x1, y1, x2, y2, size=0.19, space=0.29, margin=0.05, si
             x = x0 + column * (size + space)
             y = y0 + row * (size + space)
             rect(cell, name, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(cell, x1, y1, x2, y2, low, high):
     names = METALS[METALS.index(low):METALS.index(high) + 1]
     for name in names:
         rect(cell, name, x1, y1, x2, y2)
-    for name in names[:-1]:
-        via_array(cell, VIAS[name], x1, y1, x2, y2)
+    return {VIAS[name]: via_array(cell, VIAS[name], x1, y1, x2, y2) for name in names[:-1]}
 
 
 def pcell(cell, name, params, trans=pya.DTrans()):
@@ -221,6 +233,8 @@ class Part:
         self.twin = None
         self.well = None
         self.device = None
+        self.vias = {}          # terminal -> [(via, count, share of the current)]
+        self.current = 0.0
 
     def mirror(self, other=None):
         """the same cell for the other half, whose device must be this one's mirror image"""
@@ -237,6 +251,8 @@ class Part:
         twin = Part(self.cell, self.pins, nets, self.width)
         twin.well = MIRROR.get(self.well, self.well)
         twin.device = other
+        twin.vias = self.vias
+        twin.current = self.current
         self.twin = twin
         return twin
 
@@ -315,12 +331,14 @@ def mos(name, model, w, l, ng, nets, rf=False):
             rect(cell, "m1", tap.left, tap.top - 0.1, tap.right, y + 0.92)
             well_top = y + 1.0 + 0.31
         rect(cell, "nwell", tap_x - 0.31, -0.9, max(nwell.right, active.right + 0.31), well_top)
+    vias = {}
     for terminal, (y1, y2) in bars.items():
         own = [strip for index, strip in enumerate(strips) if (index % 2 == 0) == (terminal == "s")]
+        counts = []
         for x1, x2 in own:
             middle = (x1 + x2) / 2
             rect(cell, "m1", middle - 0.105, y1, middle + 0.105, y2)
-            via_array(cell, "v1", middle - 0.105, y1, middle + 0.105, y2, side=0.01)
+            counts.append(via_array(cell, "v1", middle - 0.105, y1, middle + 0.105, y2, side=0.01))
         if terminal == "s":
             x1, x2 = source_x - width / 2, (own[-1][0] + own[-1][1]) / 2 + 0.15
             pin_x = source_x
@@ -331,11 +349,15 @@ def mos(name, model, w, l, ng, nets, rf=False):
             x1, x2 = (own[0][0] + own[0][1]) / 2 - 0.15, drain_x + width / 2
             pin_x = drain_x
         rect(cell, "m2", x1, y1, x2, y2)
-        stack(cell, pin_x - width / 2, y1, pin_x + width / 2, y2, "m2", "m3")
+        pin = stack(cell, pin_x - width / 2, y1, pin_x + width / 2, y2, "m2", "m3")
+
+        # a strip between two fingers carries both fingers' current
+        vias[terminal] = [("v1", min(counts), min(1.0, 2.0 / ng)), ("v2", pin["v2"], 1.0)]
     pins = {"d": (drain_x, (bars["d"][0] + bars["d"][1]) / 2), "g": (gate_x, -0.385),
             "s": (source_x, (bars["s"][0] + bars["s"][1]) / 2)}
     part = Part(cell, pins, dict(zip("dgs", nets)), width)
     part.well = nets[2] if model == "pmos" else None
+    part.vias = vias
     return part
 
 
@@ -352,12 +374,14 @@ def resistor(name, model, w, l, nets, rf=False, well=None, tie=False):
     heads.sort(key=lambda box: box.left)
     width = RF_PIN if rf else PIN
     pins = {}
+    vias = {}
     for terminal, head in zip("ab", heads):
         rect(cell, "m1", head.left, head.bottom, head.right, head.top)
         x = head.center().x
         half = max(0.25, min(head.height() / 2, 1.0))
         y1, y2 = head.center().y - half, head.center().y + half
-        stack(cell, x - width / 2, y1, x + width / 2, y2, "m1", "m3")
+        head_vias = stack(cell, x - width / 2, y1, x + width / 2, y2, "m1", "m3")
+        vias[terminal] = [(via, count, 1.0) for via, count in head_vias.items()]
         pins[terminal] = (x, head.center().y)
     if well:
         body = device.dbbox().transformed(pya.DTrans(pya.DTrans.R90))
@@ -374,6 +398,7 @@ def resistor(name, model, w, l, nets, rf=False, well=None, tie=False):
         rect(cell, "nwell", body.left - 0.5, body.bottom - 0.5, body.right + 0.5, top_edge)
     part = Part(cell, pins, dict(zip("ab", nets)), width)
     part.well = well or None
+    part.vias = vias
     return part
 
 
@@ -381,18 +406,19 @@ def cell_name(item):
     return item.key.replace(".", "_")
 
 
-def mos_part(item, rf=False):
+def mos_part(item, rf=False, current=0.0):
     if item.kind == "nmos" and item.body != "vss":
         raise LayoutError(f"{item.key}: an nmos body on {item.body}, not vss")
     if item.kind == "pmos" and item.body != item.nets[2]:
         raise LayoutError(f"{item.key}: a pmos body on {item.body}, not on its own source")
     part = mos(cell_name(item), item.kind, item.size["w"], item.size["l"], item.size["ng"], item.nets, rf)
     part.device = item
+    part.current = current
     drawn.add(item.key)
     return part
 
 
-def resistor_part(item, inner=None, rf=False):
+def resistor_part(item, inner=None, rf=False, current=0.0):
     """a resistor with inner at its second head; a vdd body is a well, tied when a head is on vdd"""
     nets = item.nets
     if inner is not None:
@@ -409,6 +435,7 @@ def resistor_part(item, inner=None, rf=False):
         raise LayoutError(f"{item.key}: a resistor body on {item.body}")
     part = resistor(cell_name(item), item.kind, item.size["w"], item.size["l"], nets, rf, well, tie)
     part.device = item
+    part.current = current
     drawn.add(item.key)
     return part
 
@@ -583,17 +610,24 @@ class Channel:
 
 
 drops = []
+vias_drawn = []     # (net, via, count, current in mA, place) at every change of layer that carries current
 
 
-def drop(channel, net, x, y, width):
-    drops.append((channel, net, x, y, width))
+def count(net, via, number, current, place):
+    if current > 0:
+        vias_drawn.append((net, via, number, current, place))
 
 
-def wire(channel, net, x, y, width):
+def drop(channel, net, x, y, width, current=0.0, place=""):
+    drops.append((channel, net, x, y, width, current, place))
+
+
+def wire(channel, net, x, y, width, current, place):
     """metal3 from a pin to its track, with vias at the track"""
     y1, y2 = channel.band(net, x)
     rect(top, "m3", x - width / 2, min(y, y1), x + width / 2, max(y, y2))
-    via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+    number = via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+    count(net, "v3", number, current, f"{place} onto its track")
     channel.touch(net, x - width / 2, x + width / 2)
 
 
@@ -607,7 +641,12 @@ def place_row(row, edge, channel):
         top.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
         row.placed.append((part, part.box.transformed(trans)))
         for terminal, point in transformed(part, trans).items():
-            drop(channel, part.nets[terminal], point.x, point.y, part.width)
+            net = part.nets[terminal]
+            place = f"{part.device.key if part.device else part.cell.name} {terminal}"
+            current = part.current if terminal != "g" else 0.0
+            for via, number, share in part.vias.get(terminal, []):
+                count(net, via, number, current * share, place + (", finger strip" if share < 1 else ""))
+            drop(channel, net, point.x, point.y, part.width, current, place)
 
 
 def tap_strip(kind, x1, x2, y, net, channel, pin_xs):
@@ -626,7 +665,8 @@ def riser(net, x, channels, width=PIN):
     bands = [channel.band(net, x) for channel in channels]
     rect(top, "m3", x - width / 2, min(b[0] for b in bands), x + width / 2, max(b[1] for b in bands))
     for channel, (y1, y2) in zip(channels, bands):
-        via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+        number = via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+        count(net, "v3", number, NET_CURRENT.get(net, 0.0), f"riser at x = {x:.2f} in the {channel.name} channel")
         channel.touch(net, x - width / 2, x + width / 2)
 
 
@@ -688,23 +728,25 @@ def crossover(channel, main, cross):
     to the cross track's right half over metal5, the n half to its left half under
     metal3, each the other's image turned by 180 degrees"""
     p, n = main
-    c, w = CROSSOVER, RF
+    c, w = CROSSOVER, RF_PIN
     ya = channel.band(p, -c - w)
     yb = channel.band(p, c + w)
     if channel.band(n, c + w) != ya or channel.band(n, -c - w) != yb or cross != (n, p):
         raise LayoutError("crossover: the main and cross tracks do not match")
     # p: main left -> metal5 -> cross right
-    via_array(top, "v4", -c - w, ya[0], -c, ya[1])
+    up = via_array(top, "v4", -c - w, ya[0], -c, ya[1])
     rect(top, "m5", -c - w, ya[0], c + w, ya[1])
     rect(top, "m5", c, min(ya[0], yb[0]), c + w, max(ya[1], yb[1]))
-    via_array(top, "v4", c, yb[0], c + w, yb[1])
+    down = via_array(top, "v4", c, yb[0], c + w, yb[1])
+    count(p, "v4", min(up, down), NET_CURRENT.get(p, 0.0), "crossover")
     channel.touch(p, -c - w, -c)
     channel.touch(p, c, c + w)
     # n: main right -> metal3 -> cross left
-    via_array(top, "v3", c, ya[0], c + w, ya[1])
+    down = via_array(top, "v3", c, ya[0], c + w, ya[1])
     rect(top, "m3", -c - w, ya[0], c + w, ya[1])
     rect(top, "m3", -c - w, min(ya[0], yb[0]), -c, max(ya[1], yb[1]))
-    via_array(top, "v3", -c - w, yb[0], -c, yb[1])
+    up = via_array(top, "v3", -c - w, yb[0], -c, yb[1])
+    count(n, "v3", min(up, down), NET_CURRENT.get(n, 0.0), "crossover")
     channel.touch(n, c, c + w)
     channel.touch(n, -c - w, -c)
 
@@ -803,7 +845,7 @@ for channel in (bias_channel, pair_channel, upper_channel):
 # rf part, mirrored about x = 0: the p side's devices on the left
 
 xm1 = device("xpair", "xm1")
-m1 = mos_part(xm1, rf=True)
+m1 = mos_part(xm1, rf=True, current=I1)
 m1.mirror(device("xpair", "xm2"))
 finger = xm1.size["w"] / xm1.size["ng"]
 dummy = mos("pair_dummy", "nmos", finger * PAIR_DUMMY_FINGERS, xm1.size["l"], PAIR_DUMMY_FINGERS, ("vss",) * 3)
@@ -821,18 +863,18 @@ ring_left = ring_edge - 2.5
 fill(pair, outside, ring_left - 2.0, leftwards=True)
 mirrored(pair)
 
-cascode = mos_part(device("xcascode", "xm3"), rf=True)
+cascode = mos_part(device("xcascode", "xm3"), rf=True, current=IL)
 cascode.mirror(device("xcascode", "xm4"))
-load = resistor_part(device("xload", "xrl1"), rf=True)
+load = resistor_part(device("xload", "xrl1"), rf=True, current=IL)
 load.mirror(device("xload", "xrl2"))
 lower = Row("up", upper_channel)
 feedthrough = [(-FEEDTHROUGH, RF_PIN, -INFINITE, INFINITE), (FEEDTHROUGH, RF_PIN, -INFINITE, INFINITE)]
 fill(lower, [cascode, load], -FEEDTHROUGH - 2.0, leftwards=True)
 mirrored(lower)
 
-bleeder = mos_part(device("xbleeder", "xm5"), rf=True)
+bleeder = mos_part(device("xbleeder", "xm5"), rf=True, current=I5)
 bleeder.mirror(device("xbleeder", "xm6"))
-degeneration = resistor_part(device("xbleeder", "xr5"), rf=True)
+degeneration = resistor_part(device("xbleeder", "xr5"), rf=True, current=I5)
 degeneration.mirror(device("xbleeder", "xr6"))
 bleeder_feed = resistor_part(device("xbleeder", "xrg1"))
 bleeder_feed.mirror(device("xbleeder", "xrg2"))
@@ -955,10 +997,27 @@ missing = set(DEVICES) - drawn
 if missing:
     raise LayoutError(f"devices of {CORE} not drawn: {sorted(missing)}")
 
+# vias against the current they carry
+least = {}
+for net, via, number, current, place in vias_drawn:
+    key = (net, via)
+    if key not in least or (number, -current) < (least[key][0], -least[key][1]):
+        least[key] = (number, current, place)
+short = [f"{net} {VIA_NAMES[via]} at {place}: {number} vias for {current:.2f} mA"
+         for net, via, number, current, place in vias_drawn if number * VIA_LIMIT[via] < current]
+gds = os.environ.get("GDS", "build/gds/lna_core.gds")
+with open(os.path.splitext(gds)[0] + "_vias.txt", "w") as summary:
+    summary.write(f"{'net':6} {'layer':8} {'vias':>5} {'current_ma':>11} {'limit_ma':>9}  place\n")
+    for (net, via), (number, current, place) in sorted(least.items()):
+        summary.write(f"{net:6} {VIA_NAMES[via]:8} {number:5d} {current:11.3f} {number * VIA_LIMIT[via]:9.2f}  "
+                      f"{place}\n")
+if short:
+    raise LayoutError("too few vias for the current: " + "; ".join(short))
+
 if os.environ.get("LAYOUT_DEBUG"):
     for name, row in (("pair", pair), ("lower", lower), ("upper", upper), ("bias_top", bias_top),
                       ("bias_bottom", bias_bottom)):
         print(name, [round(value, 2) for value in row.span()], round(row.height(), 2))
     print("box", top.dbbox())
 
-layout.write(os.environ.get("GDS", "build/gds/lna_core.gds"))
+layout.write(gds)

@@ -70,9 +70,19 @@ The sizes come from the recorded sweep in runs/sweep.txt (`make sweep`, schemati
 
 ## Layout
 
-layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). It reads the model, size and nets of every device from the subcircuits in circuits/ (through layout/circuits.py), so a change of size or wiring there is drawn without an edit of the script, which holds only placement, matching and wiring. The bias block is placed from whatever circuits/lna_bias.spice holds: nmos devices and resistors with a vss body in one row, pmos devices (each with its body on its own source) and resistors with a vdd body and one head on vdd in the other, and the caps (top plate first) over the channel between them. Its two sense resistors from inp and inn are drawn beside the pair. A device that the script cannot place, or an RF device that is not the mirror image of its twin, stops the build with a LayoutError. Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. The RF part is drawn mirror-exact: the p side's devices and tracks on the left of the axis are the mirror images of the n side's on the right, for inp/inn, xp/xn, outp/outn, blp/bln, the pair's and the bleeders' gate nets and the bleeders' source nets. M1 and M2 are therefore not interleaved across the axis, because xp's tracks would have to cross xn's. M1 is one 48-finger device on the left and M2 its mirror on the right, each with four dummy fingers at both ends, inside one substrate ring. inp and inn cross once at the axis, one over in metal5 and the other under in metal3, and the sense track runs between them. Each PMOS sits in a well of its own tied to its source. Every port and every inner net that a bench probes is labelled in the top cell. The RF tracks are 1 um of metal4, within the 2 mA/um that the SG13G2 process specification allows for metal2 to metal5 (section 2.15, "Maximum Current Densities") at the 1.7 mA that I1 reaches at the fast corners (`op` bench, extracted). The via count at each change of layer was not checked against its 0.4 mA per via. doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
+layout/lna_core.py draws the core with IHP's PCells (`make layout`, build/gds/lna_core.gds, not committed). It reads the model, size and nets of every device from the subcircuits in circuits/ (through layout/circuits.py), so a change of size or wiring there is drawn without an edit of the script, which holds only placement, matching and wiring. The bias block is placed from whatever circuits/lna_bias.spice holds: nmos devices and resistors with a vss body in one row, pmos devices (each with its body on its own source) and resistors with a vdd body and one head on vdd in the other, and the caps (top plate first) over the channel between them. Its two sense resistors from inp and inn are drawn beside the pair. A device that the script cannot place, or an RF device that is not the mirror image of its twin, stops the build with a LayoutError. Each group of devices sits in rows beside a routing channel of metal4 tracks, one a net, with the caps over the channels. The RF part is drawn mirror-exact: the p side's devices and tracks on the left of the axis are the mirror images of the n side's on the right, for inp/inn, xp/xn, outp/outn, blp/bln, the pair's and the bleeders' gate nets and the bleeders' source nets. M1 and M2 are therefore not interleaved across the axis, because xp's tracks would have to cross xn's. M1 is one 48-finger device on the left and M2 its mirror on the right, each with four dummy fingers at both ends, inside one substrate ring. inp and inn cross once at the axis, one over in metal5 and the other under in metal3, and the sense track runs between them. Each PMOS sits in a well of its own tied to its source. Every port and every inner net that a bench probes is labelled in the top cell. The RF tracks are 1 um of metal4, within the 2 mA/um that the SG13G2 process specification allows for metal2 to metal5 (section 2.15, "Maximum Current Densities") at the 1.7 mA that I1 reaches at the fast corners (`op` bench, extracted). doc/lna_core_layout.png is made from the GDS by layout/plot.py (`make layout-png`).
 
-The `symmetry` bench reads the wiring capacitors of the extracted netlist and prints the asymmetry of each pair, at most 0.19% (inp against inn, 91.6 against 91.8 fF) against the 3% of the row `rf_symmetry` (`signoff run`, extracted).
+The same section of the process specification allows 0.4 mA per via on Via1 to Via4 for 11 years at 105 C. It states no other temperature, and 105 C lies above the 85 C at which the core is specified, so that limit is used as it stands. The script counts the vias that it draws at every change of layer of the nets that carry I1, I5 or IL, and stops with a LayoutError where they would carry more than the limit allows. A device pin and its drop onto the track are held to their own device's current at the fast corners (`op` bench, extracted), and the risers of xp, xn and vdd and the crossover of inp and inn to the most that their net carries. A finger strip's via1 is held to 2/ng of its device's current, because a strip between two fingers serves both. Gates, caps, gate feeds, the sense resistors and the bias block carry none of these currents and are not held. The RF pins, the xp and xn risers and the crossover are 1.3 um wide, which gives three via columns and six vias on a 1 um track. `make layout` writes the least count of every net and via layer to build/gds/lna_core_vias.txt.
+
+| Nets | Current held | Least vias, via2 to via4 | Least via1 |
+|---|---|---|---|
+| inp, inn | I1, 1.7 mA | 6 (2.4 mA) | 2 on a finger strip of M1 (0.07 mA) |
+| xp, xn | I1 at M1 and the riser, I5 (0.98 mA) at M5, IL (0.79 mA) at M3 | 6 | 2 on a finger strip (0.08 mA) |
+| s5, s6 | I5 | 6 | 2 on a finger strip of M5 (0.08 mA) |
+| outp, outn | IL | 6 | 2 on a finger strip of M3 (0.08 mA) |
+| vdd | I5 or IL at a resistor head, I5 + IL (1.77 mA) at a riser | 12 (16 at a riser) | 12 |
+
+The `symmetry` bench reads the wiring capacitors of the extracted netlist and prints the asymmetry of each pair, at most 0.23% (inp against inn, 92.5 against 92.7 fF) against the 3% of the row `rf_symmetry` (`signoff sim signoff/lna.toml symmetry`, extracted).
 
 ![drawn core](doc/lna_core_layout.png)
 
