@@ -1,79 +1,13 @@
 import os
+import sys
 
 import pya
 
-# device sizes, um (must follow circuits/). a size change is an edit here only
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import circuits  # noqa: E402
 
-PAIR = dict(w=108, l=0.13, ng=48)
+CORE = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "circuits", "lna_core.spice")
 PAIR_DUMMY_FINGERS = 4
-CROSS_CAP = dict(w=31.6, l=31.6)
-PAIR_GATE_FEED = dict(w=0.5, l=38)
-SENSE = dict(w=0.5, l=76)
-CASCODE = dict(w=42, l=0.13, ng=21)
-LOAD = dict(w=2, l=128)
-BLEEDER = dict(w=48, l=0.13, ng=24)
-BLEEDER_DEGENERATION = dict(w=16, l=20.5)
-BLEEDER_CAP = dict(w=25.8, l=25.8)
-BLEEDER_GATE_FEED = dict(w=0.5, l=38)
-
-# bias devices: name, model, size, nets
-# mos: d g s (nmos body vss; each pmos in a well of its own, tied to its source)
-# rppd: a b body (a body of vdd sits in a well tied to a, which is vdd); cmim: top bottom
-BIAS = [
-    ("xclamp", "nmos", dict(w=2, l=0.13, ng=1), ("iref", "enb", "vss")),
-    ("xmref", "nmos", dict(w=16, l=4, ng=8), ("iref", "iref", "vss")),
-    ("xmnp", "nmos", dict(w=16, l=4, ng=8), ("pg", "iref", "vss")),
-    ("xinvn", "nmos", dict(w=1, l=0.13, ng=1), ("enb", "en", "vss")),
-    ("xsvbn", "nmos", dict(w=1, l=0.13, ng=1), ("vbn", "enb", "vss")),
-    ("xsgrep", "nmos", dict(w=1, l=0.13, ng=1), ("grep", "enb", "vss")),
-    ("xmcr", "nmos", dict(w=36, l=0.13, ng=18), ("grep", "vcas", "drep")),
-    ("xmrep", "nmos", dict(w=36, l=0.13, ng=16), ("drep", "grep", "vss")),
-    ("xmcb", "nmos", dict(w=1, l=0.13, ng=1), ("vcas", "vcas", "ycas")),
-    ("xrcb", "rppd", dict(w=2, l=8.5), ("ycas", "ysw", "vss")),
-    ("xscb", "nmos", dict(w=4, l=0.13, ng=2), ("ysw", "en", "vss")),
-    ("xmtd", "nmos", dict(w=40, l=1, ng=8), ("tailgate", "tailgate", "vss")),
-    ("xmta", "nmos", dict(w=30, l=1, ng=6), ("tail_a", "tailgate", "vss")),
-    ("xma1", "nmos", dict(w=20, l=4, ng=4), ("load", "vbn", "tail_a")),
-    ("xma2", "nmos", dict(w=20, l=4, ng=4), ("stage", "grep", "tail_a")),
-    ("xmb1", "nmos", dict(w=20, l=4, ng=4), ("load", "shift2", "tail_b")),
-    ("xmb2", "nmos", dict(w=20, l=4, ng=4), ("stage", "shift1", "tail_b")),
-    ("xmtb", "nmos", dict(w=40, l=1, ng=8), ("tail_b", "tailgate", "vss")),
-    ("xmos", "nmos", dict(w=40, l=1, ng=8), ("drive", "tailgate", "vss")),
-    ("xrz", "rppd", dict(w=0.5, l=15), ("zero", "drive", "vss")),
-    ("xro", "rppd", dict(w=0.5, l=2), ("drive", "vbn", "vss")),
-    ("xmn5", "nmos", dict(w=150, l=1, ng=30), ("vbp", "tailgate", "vss")),
-    ("xinvp", "pmos", dict(w=2, l=0.13, ng=1), ("enb", "en", "vdd")),
-    ("xspg", "pmos", dict(w=2, l=0.13, ng=1), ("pg", "en", "vdd")),
-    ("xmpref", "pmos", dict(w=20, l=0.5, ng=2), ("pg", "pg", "vdd")),
-    ("xmprep", "pmos", dict(w=200, l=0.5, ng=20), ("grep", "pg", "vdd")),
-    ("xmpcas", "pmos", dict(w=40, l=0.5, ng=4), ("vcas", "pg", "vdd")),
-    ("xsvcas", "pmos", dict(w=2, l=0.13, ng=1), ("vcas", "en", "vdd")),
-    ("xmps1", "pmos", dict(w=10, l=0.5, ng=1), ("shift1", "pg", "vdd")),
-    ("xmfs1", "pmos", dict(w=16, l=2, ng=4), ("vss", "sense", "shift1")),
-    ("xmps2", "pmos", dict(w=10, l=0.5, ng=1), ("shift2", "pg", "vdd")),
-    ("xmfs2", "pmos", dict(w=16, l=2, ng=4), ("vss", "vss", "shift2")),
-    ("xmpt", "pmos", dict(w=10, l=0.5, ng=1), ("tailgate", "pg", "vdd")),
-    ("xmla", "pmos", dict(w=40, l=2, ng=4), ("load", "load", "vdd")),
-    ("xsload", "pmos", dict(w=2, l=0.13, ng=1), ("load", "en", "vdd")),
-    ("xmlb", "pmos", dict(w=40, l=2, ng=4), ("stage", "load", "vdd")),
-    ("xsstage", "pmos", dict(w=2, l=0.13, ng=1), ("stage", "en", "vdd")),
-    ("xmo", "pmos", dict(w=45.6, l=2, ng=4), ("drive", "stage", "vdd")),
-    ("xmr5", "pmos", dict(w=6, l=0.13, ng=3), ("vbp", "vbp", "source5")),
-    ("xrr5", "rppd", dict(w=2, l=20.5), ("vdd", "source5", "vdd")),
-    ("xsvbp", "pmos", dict(w=2, l=0.13, ng=1), ("vbp", "en", "vdd")),
-    ("xcsense", "cmim", dict(w=17.6, l=17.6), ("sense", "vss")),
-    ("xcc", "cmim", dict(w=25.8, l=25.8), ("stage", "zero")),
-    ("xcvbn", "cmim", dict(w=20, l=20), ("vbn", "vss")),
-    ("xcvbp", "cmim", dict(w=20, l=20), ("vdd", "vbp")),
-    ("xcvcas", "cmim", dict(w=30, l=30), ("vcas", "vss")),
-]
-
-# nets of the core's blocks, as the extracted netlist names them (with _ for .)
-CORE_NETS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "vss",
-             "xp", "xn", "vbn", "vbp", "vcas"]
-INNER = {"gp": "xpair.gp", "gn": "xpair.gn", "g5": "xbleeder.g5", "g6": "xbleeder.g6",
-         "s5": "xbleeder.s5", "s6": "xbleeder.s6"}
-PORTS = ["inp", "inn", "outp", "outn", "blp", "bln", "iref", "en", "vdd", "vss"]
 
 # the two halves of every rf net, mirrored about x = 0 (p on the left)
 PAIRS = [("inp", "inn"), ("xp", "xn"), ("gp", "gn"), ("g5", "g6"), ("s5", "s6"),
@@ -81,27 +15,20 @@ PAIRS = [("inp", "inn"), ("xp", "xn"), ("gp", "gn"), ("g5", "g6"), ("s5", "s6"),
 MIRROR = {p: n for p, n in PAIRS}
 MIRROR.update({n: p for p, n in PAIRS})
 
-
-def net_label(net):
-    """the name that the extracted netlist gives a net of the layout"""
-    if net in CORE_NETS:
-        return net
-    return INNER.get(net, f"xbias.{net}")
-
-
 # track widths, um
 WIDE = 2.0
 RF = 1.0
 NARROW = 0.6
 TRACK_SPACE = 0.6
 PIN = 0.5
-RF_PIN = 1.0           # 1.6 mA of I1 at the fast corners, 2 mA/um and four vias of 0.4 mA
+RF_PIN = 1.3           # three via columns, six vias on a 1 um track
 FEEDTHROUGH = 3.5       # xp and xn rise from the pair to the cascode at -/+ this
-CROSSOVER = 1.0         # inp and inn cross at the axis within -/+ (this + RF)
+CROSSOVER = 1.0         # inp and inn cross at the axis within -/+ (this + RF_PIN)
 RF_CLEARANCE = 5.0      # bias block below the rf part's lowest shape
 RISER_PITCH = 1.6
 INFINITE = 1e9
 LATCHUP = 19.0          # LU.a: p+ active within 20 um of a well tie
+NTAP_END = 0.1          # Cnt.b of 0.18 um less the 0.08 um that a 1 um ntap1 keeps inside its width
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -112,10 +39,129 @@ TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 VIAS = {"m1": "v1", "m2": "v2", "m3": "v3", "m4": "v4"}
 
+# fast-corner currents, mA (op bench, extracted)
+I1 = 1.7
+I5 = 0.98
+IL = 0.79
+# the most that a change of layer of these nets carries, for the risers and the crossover
+NET_CURRENT = {"inp": I1, "inn": I1, "xp": I1, "xn": I1, "s5": I5, "s6": I5, "outp": IL, "outn": IL,
+               "vdd": I5 + IL}
+
+# mA per via at 105 C (SG13G2 process specification, section 2.15, "Maximum Current Densities")
+VIA_LIMIT = {"v1": 0.4, "v2": 0.4, "v3": 0.4, "v4": 0.4}
+VIA_NAMES = {"v1": "via1", "v2": "via2", "v3": "via3", "v4": "via4"}
 
 
 class LayoutError(Exception):
     """a drawing that would not match its schematic or rules (klayout exits 0 on SystemExit)"""
+
+
+# devices as circuits/ holds them
+
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "rsil": "rsil", "cap_cmim": "cmim"}
+TERMINALS = {"nmos": 4, "pmos": 4, "rppd": 3, "rsil": 3, "cmim": 2}
+
+
+class Device:
+    """one element of a block, with its nets named as in the core (body apart)"""
+
+    def __init__(self, block, name, kind, size, nets, body):
+        self.block = block
+        self.name = name
+        self.key = f"{block}.{name}"
+        self.kind = kind
+        self.size = size
+        self.nets = nets
+        self.body = body
+
+
+def microns(key, params, name):
+    value = params.get(name)
+    if not isinstance(value, float):
+        raise LayoutError(f"{key}: no numeric {name}")
+    return round(value * 1e6, 4)
+
+
+def read_device(block, element, nets):
+    key = f"{block}.{element.name}"
+    kind = MODELS.get(element.model)
+    if kind is None:
+        raise LayoutError(f"{key}: no drawing for model {element.model}")
+    if len(nets) != TERMINALS[kind]:
+        raise LayoutError(f"{key}: {len(nets)} terminals for {element.model}")
+    params = element.params
+    if params.get("m", 1.0) != 1.0:
+        raise LayoutError(f"{key}: m = {params['m']}, give it as fingers or as devices of its own")
+    size = {"w": microns(key, params, "w"), "l": microns(key, params, "l")}
+    if kind in ("nmos", "pmos"):
+        fingers = params.get("ng", 1.0)
+        if not isinstance(fingers, float) or fingers != int(fingers) or fingers < 1:
+            raise LayoutError(f"{key}: ng = {fingers}")
+        size["ng"] = int(fingers)
+        return Device(block, element.name, kind, size, tuple(nets[:3]), nets[3])
+    if kind == "cmim":
+        return Device(block, element.name, kind, size, tuple(nets), None)
+    if params.get("b", 0.0) != 0.0:
+        raise LayoutError(f"{key}: bent resistors are not drawn")
+    return Device(block, element.name, kind, size, tuple(nets[:2]), nets[2])
+
+
+def read_core(path):
+    """the core's nets, ports, net labels and devices"""
+    try:
+        subcircuits = circuits.read(path)
+    except (OSError, circuits.CircuitError) as error:
+        raise LayoutError(f"{path}: {error}")
+    core = subcircuits.get("lna_core")
+    if core is None:
+        raise LayoutError(f"{path}: no subcircuit lna_core")
+    nets = list(core.ports)
+    blocks = []
+    for instance in core.elements:
+        block = subcircuits.get(instance.model)
+        if block is None or len(block.ports) != len(instance.nodes):
+            raise LayoutError(f"{instance.name}: no subcircuit {instance.model} of {len(instance.nodes)} ports")
+        blocks.append((instance.name, block, dict(zip(block.ports, instance.nodes))))
+        nets += [node for node in instance.nodes if node not in nets]
+
+    # an inner net keeps its own name unless the core or another block has it too
+    owners = {}
+    for name, block, ports in blocks:
+        for element in block.elements:
+            for node in element.nodes:
+                if node not in ports:
+                    owners.setdefault(node, set()).add(name)
+    labels = {net: net for net in nets}
+    devices = {}
+    for name, block, ports in blocks:
+        for element in block.elements:
+            mapped = []
+            for node in element.nodes:
+                if node in ports:
+                    mapped.append(ports[node])
+                    continue
+                net = f"{name}.{node}" if node in nets or len(owners[node]) > 1 else node
+                labels[net] = f"{name}.{node}"
+                mapped.append(net)
+            device = read_device(name, element, mapped)
+            devices[device.key] = device
+    return nets, list(core.ports), labels, devices
+
+
+CORE_NETS, PORTS, LABELS, DEVICES = read_core(CORE)
+drawn = set()
+
+
+def device(block, name):
+    key = f"{block}.{name}"
+    if key not in DEVICES:
+        raise LayoutError(f"{key} is not in {CORE}")
+    return DEVICES[key]
+
+
+def net_label(net):
+    """the name that the extracted netlist gives a net of the layout"""
+    return LABELS[net]
 
 
 layout = pya.Layout()
@@ -123,6 +169,9 @@ layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("lna_core")
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+probes = pya.Layout()       # pcells measured here stay out of the gds
+probes.technology_name = "sg13g2"
+probes.dbu = layout.dbu
 text_layer = {name: layout.layer(*pair) for name, pair in TEXT.items()}
 
 
@@ -147,14 +196,14 @@ def via_array(cell, name, x1, y1, x2, y2, size=0.19, space=0.29, margin=0.05, si
             x = x0 + column * (size + space)
             y = y0 + row * (size + space)
             rect(cell, name, x, y, x + size, y + size)
+    return columns * rows
 
 
 def stack(cell, x1, y1, x2, y2, low, high):
     names = METALS[METALS.index(low):METALS.index(high) + 1]
     for name in names:
         rect(cell, name, x1, y1, x2, y2)
-    for name in names[:-1]:
-        via_array(cell, VIAS[name], x1, y1, x2, y2)
+    return {VIAS[name]: via_array(cell, VIAS[name], x1, y1, x2, y2) for name in names[:-1]}
 
 
 def pcell(cell, name, params, trans=pya.DTrans()):
@@ -183,13 +232,40 @@ class Part:
         self.box = cell.dbbox()
         self.twin = None
         self.well = None
+        self.device = None
+        self.vias = {}          # terminal -> [(via, count, share of the current)]
+        self.current = 0.0
 
-    def mirror(self):
-        """the same cell for the other half, with the other side's nets"""
-        twin = Part(self.cell, self.pins, {key: MIRROR.get(net, net) for key, net in self.nets.items()}, self.width)
+    def mirror(self, other=None):
+        """the same cell for the other half, whose device must be this one's mirror image"""
+        nets = {key: MIRROR.get(net, net) for key, net in self.nets.items()}
+        own = self.device
+        if other is not None:
+            if own.kind in ("nmos", "pmos"):
+                same = nets == dict(zip("dgs", other.nets)) and other.body == MIRROR.get(own.body, own.body)
+            else:
+                same = sorted(nets.values()) == sorted(other.nets) and other.body == own.body
+            if other.kind != own.kind or other.size != own.size or not same:
+                raise LayoutError(f"{other.key} is no mirror image of {own.key}")
+            drawn.add(other.key)
+        twin = Part(self.cell, self.pins, nets, self.width)
         twin.well = MIRROR.get(self.well, self.well)
+        twin.device = other
+        twin.vias = self.vias
+        twin.current = self.current
         self.twin = twin
         return twin
+
+
+def contact_end(length):
+    """space from the end of a 1 um ntap1 of this length to its last contact"""
+    probe = probes.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": f"{snap(length)}u"})
+    iterator = probe.begin_shapes_rec(probes.layer(*LAYERS["cont"]))
+    last = -INFINITE
+    while not iterator.at_end():
+        last = max(last, iterator.shape().dbbox().transformed(iterator.dtrans()).top)
+        iterator.next()
+    return length - last
 
 
 def ntap(cell, x, y, length):
@@ -239,8 +315,12 @@ def mos(name, model, w, l, ng, nets, rf=False):
         length = max(finger, 1.0)
         far = active.right - tap_x > LATCHUP
         if far:
-            # a second tap along the far side, which the first one meets (NBL.b)
+            # a second tap along the far side, which the first one meets (NBL.b). the
+            # first one's end contacts shift with its length, so it is lengthened until
+            # they keep Cnt.b to the second one's first row
             y = snap(max(finger + 0.9, length + 0.6))
+            while contact_end(y) < NTAP_END - 1e-6:
+                y = snap(y + 0.05)
             length = y
             pcell(cell, "ntap1", {"w": "1u", "l": f"{snap(active.right - tap_x)}u"},
                   pya.DTrans(pya.DVector(tap_x, y + 1.0)) * pya.DTrans(pya.DTrans.R270))
@@ -251,12 +331,14 @@ def mos(name, model, w, l, ng, nets, rf=False):
             rect(cell, "m1", tap.left, tap.top - 0.1, tap.right, y + 0.92)
             well_top = y + 1.0 + 0.31
         rect(cell, "nwell", tap_x - 0.31, -0.9, max(nwell.right, active.right + 0.31), well_top)
+    vias = {}
     for terminal, (y1, y2) in bars.items():
         own = [strip for index, strip in enumerate(strips) if (index % 2 == 0) == (terminal == "s")]
+        counts = []
         for x1, x2 in own:
             middle = (x1 + x2) / 2
             rect(cell, "m1", middle - 0.105, y1, middle + 0.105, y2)
-            via_array(cell, "v1", middle - 0.105, y1, middle + 0.105, y2, side=0.01)
+            counts.append(via_array(cell, "v1", middle - 0.105, y1, middle + 0.105, y2, side=0.01))
         if terminal == "s":
             x1, x2 = source_x - width / 2, (own[-1][0] + own[-1][1]) / 2 + 0.15
             pin_x = source_x
@@ -267,11 +349,15 @@ def mos(name, model, w, l, ng, nets, rf=False):
             x1, x2 = (own[0][0] + own[0][1]) / 2 - 0.15, drain_x + width / 2
             pin_x = drain_x
         rect(cell, "m2", x1, y1, x2, y2)
-        stack(cell, pin_x - width / 2, y1, pin_x + width / 2, y2, "m2", "m3")
+        pin = stack(cell, pin_x - width / 2, y1, pin_x + width / 2, y2, "m2", "m3")
+
+        # a strip between two fingers carries both fingers' current
+        vias[terminal] = [("v1", min(counts), min(1.0, 2.0 / ng)), ("v2", pin["v2"], 1.0)]
     pins = {"d": (drain_x, (bars["d"][0] + bars["d"][1]) / 2), "g": (gate_x, -0.385),
             "s": (source_x, (bars["s"][0] + bars["s"][1]) / 2)}
     part = Part(cell, pins, dict(zip("dgs", nets)), width)
     part.well = nets[2] if model == "pmos" else None
+    part.vias = vias
     return part
 
 
@@ -288,12 +374,14 @@ def resistor(name, model, w, l, nets, rf=False, well=None, tie=False):
     heads.sort(key=lambda box: box.left)
     width = RF_PIN if rf else PIN
     pins = {}
+    vias = {}
     for terminal, head in zip("ab", heads):
         rect(cell, "m1", head.left, head.bottom, head.right, head.top)
         x = head.center().x
         half = max(0.25, min(head.height() / 2, 1.0))
         y1, y2 = head.center().y - half, head.center().y + half
-        stack(cell, x - width / 2, y1, x + width / 2, y2, "m1", "m3")
+        head_vias = stack(cell, x - width / 2, y1, x + width / 2, y2, "m1", "m3")
+        vias[terminal] = [(via, count, 1.0) for via, count in head_vias.items()]
         pins[terminal] = (x, head.center().y)
     if well:
         body = device.dbbox().transformed(pya.DTrans(pya.DTrans.R90))
@@ -310,11 +398,46 @@ def resistor(name, model, w, l, nets, rf=False, well=None, tie=False):
         rect(cell, "nwell", body.left - 0.5, body.bottom - 0.5, body.right + 0.5, top_edge)
     part = Part(cell, pins, dict(zip("ab", nets)), width)
     part.well = well or None
+    part.vias = vias
     return part
 
 
-def mos_part(name, model, size, nets, rf=False):
-    return mos(name, model, size["w"], size["l"], size["ng"], nets, rf)
+def cell_name(item):
+    return item.key.replace(".", "_")
+
+
+def mos_part(item, rf=False, current=0.0):
+    if item.kind == "nmos" and item.body != "vss":
+        raise LayoutError(f"{item.key}: an nmos body on {item.body}, not vss")
+    if item.kind == "pmos" and item.body != item.nets[2]:
+        raise LayoutError(f"{item.key}: a pmos body on {item.body}, not on its own source")
+    part = mos(cell_name(item), item.kind, item.size["w"], item.size["l"], item.size["ng"], item.nets, rf)
+    part.device = item
+    part.current = current
+    drawn.add(item.key)
+    return part
+
+
+def resistor_part(item, inner=None, rf=False, current=0.0):
+    """a resistor with inner at its second head; a vdd body is a well, tied when a head is on vdd"""
+    nets = item.nets
+    if inner is not None:
+        if inner not in nets:
+            raise LayoutError(f"{item.key}: no terminal on {inner}")
+        nets = (nets[0] if nets[1] == inner else nets[1], inner)
+    if item.body == "vss":
+        well, tie = None, False
+    elif item.body == "vdd":
+        if nets[1] == "vdd" and nets[0] != "vdd" and inner is None:
+            nets = nets[::-1]
+        well, tie = "vdd", nets[0] == "vdd"
+    else:
+        raise LayoutError(f"{item.key}: a resistor body on {item.body}")
+    part = resistor(cell_name(item), item.kind, item.size["w"], item.size["l"], nets, rf, well, tie)
+    part.device = item
+    part.current = current
+    drawn.add(item.key)
+    return part
 
 
 # placement helpers
@@ -455,6 +578,12 @@ class Channel:
     def band(self, net, x):
         return self.y[self.slot(net, x)[0]]
 
+    def nets(self):
+        return [net for left, right, _ in self.slots for net in dict.fromkeys((left, right))]
+
+    def holds(self, net):
+        return net in self.nets()
+
     def center(self, net, x):
         return sum(self.band(net, x)) / 2
 
@@ -481,17 +610,24 @@ class Channel:
 
 
 drops = []
+vias_drawn = []     # (net, via, count, current in mA, place) at every change of layer that carries current
 
 
-def drop(channel, net, x, y, width):
-    drops.append((channel, net, x, y, width))
+def count(net, via, number, current, place):
+    if current > 0:
+        vias_drawn.append((net, via, number, current, place))
 
 
-def wire(channel, net, x, y, width):
+def drop(channel, net, x, y, width, current=0.0, place=""):
+    drops.append((channel, net, x, y, width, current, place))
+
+
+def wire(channel, net, x, y, width, current, place):
     """metal3 from a pin to its track, with vias at the track"""
     y1, y2 = channel.band(net, x)
     rect(top, "m3", x - width / 2, min(y, y1), x + width / 2, max(y, y2))
-    via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+    number = via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+    count(net, "v3", number, current, f"{place} onto its track")
     channel.touch(net, x - width / 2, x + width / 2)
 
 
@@ -505,7 +641,12 @@ def place_row(row, edge, channel):
         top.insert(pya.DCellInstArray(part.cell.cell_index(), trans))
         row.placed.append((part, part.box.transformed(trans)))
         for terminal, point in transformed(part, trans).items():
-            drop(channel, part.nets[terminal], point.x, point.y, part.width)
+            net = part.nets[terminal]
+            place = f"{part.device.key if part.device else part.cell.name} {terminal}"
+            current = part.current if terminal != "g" else 0.0
+            for via, number, share in part.vias.get(terminal, []):
+                count(net, via, number, current * share, place + (", finger strip" if share < 1 else ""))
+            drop(channel, net, point.x, point.y, part.width, current, place)
 
 
 def tap_strip(kind, x1, x2, y, net, channel, pin_xs):
@@ -524,15 +665,18 @@ def riser(net, x, channels, width=PIN):
     bands = [channel.band(net, x) for channel in channels]
     rect(top, "m3", x - width / 2, min(b[0] for b in bands), x + width / 2, max(b[1] for b in bands))
     for channel, (y1, y2) in zip(channels, bands):
-        via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+        number = via_array(top, "v3", x - width / 2, y1, x + width / 2, y2)
+        count(net, "v3", number, NET_CURRENT.get(net, 0.0), f"riser at x = {x:.2f} in the {channel.name} channel")
         channel.touch(net, x - width / 2, x + width / 2)
 
 
-def capacitor(name, size, nets, channel, x, mirror=False, bottom=None):
+def capacitor(item, channel, x, mirror=False, bottom=None):
     """a cmim over a channel; bottom plate and top plate reach their tracks"""
-    cell = layout.create_cell(name)
+    name, size = item.key, item.size
+    cell = layout.create_cell(cell_name(item))
     pcell(cell, "cmim", {"w": f"{size['w']}u", "l": f"{size['l']}u"})
-    top_net, bottom_net = nets
+    top_net, bottom_net = item.nets
+    drawn.add(item.key)
     sign = -1 if mirror else 1
     ends = (x + sign * (size["w"] + 2.1), x - sign * 2.1)
     bands = [channel.band(top_net, ends[0]), channel.band(bottom_net, ends[1])]
@@ -584,23 +728,25 @@ def crossover(channel, main, cross):
     to the cross track's right half over metal5, the n half to its left half under
     metal3, each the other's image turned by 180 degrees"""
     p, n = main
-    c, w = CROSSOVER, RF
+    c, w = CROSSOVER, RF_PIN
     ya = channel.band(p, -c - w)
     yb = channel.band(p, c + w)
     if channel.band(n, c + w) != ya or channel.band(n, -c - w) != yb or cross != (n, p):
         raise LayoutError("crossover: the main and cross tracks do not match")
     # p: main left -> metal5 -> cross right
-    via_array(top, "v4", -c - w, ya[0], -c, ya[1])
+    up = via_array(top, "v4", -c - w, ya[0], -c, ya[1])
     rect(top, "m5", -c - w, ya[0], c + w, ya[1])
     rect(top, "m5", c, min(ya[0], yb[0]), c + w, max(ya[1], yb[1]))
-    via_array(top, "v4", c, yb[0], c + w, yb[1])
+    down = via_array(top, "v4", c, yb[0], c + w, yb[1])
+    count(p, "v4", min(up, down), NET_CURRENT.get(p, 0.0), "crossover")
     channel.touch(p, -c - w, -c)
     channel.touch(p, c, c + w)
     # n: main right -> metal3 -> cross left
-    via_array(top, "v3", c, ya[0], c + w, ya[1])
+    down = via_array(top, "v3", c, ya[0], c + w, ya[1])
     rect(top, "m3", -c - w, ya[0], c + w, ya[1])
     rect(top, "m3", -c - w, min(ya[0], yb[0]), -c, max(ya[1], yb[1]))
-    via_array(top, "v3", -c - w, yb[0], -c, yb[1])
+    up = via_array(top, "v3", -c - w, yb[0], -c, yb[1])
+    count(n, "v3", min(up, down), NET_CURRENT.get(n, 0.0), "crossover")
     channel.touch(n, c, c + w)
     channel.touch(n, -c - w, -c)
 
@@ -619,21 +765,49 @@ def well_over(boxes):
 
 # parts
 
-def bias_parts():
+def bias_parts(items):
     nmos, pmos, caps = [], [], []
-    for name, model, size, nets in BIAS:
-        if model in ("nmos", "pmos"):
-            (nmos if model == "nmos" else pmos).append(mos_part(name, model, size, nets))
-        elif model == "cmim":
-            caps.append((name, size, nets))
+    for item in items:
+        if item.kind == "nmos":
+            nmos.append(mos_part(item))
+        elif item.kind == "pmos":
+            pmos.append(mos_part(item))
+        elif item.kind == "cmim":
+            caps.append(item)
+        elif item.body == "vdd" and "vdd" not in item.nets:
+            raise LayoutError(f"{item.key}: a well on vdd with no head on vdd to tie it")
         else:
-            a, b, body = nets
-            part = resistor(name, model, size["w"], size["l"], (a, b),
-                            well="vdd" if body == "vdd" else None, tie=body == "vdd" and a == "vdd")
-            if body == "vdd" and a != "vdd":
-                raise LayoutError(f"{name}: a well body that is no terminal")
-            (pmos if body == "vdd" else nmos).append(part)
+            part = resistor_part(item)
+            (pmos if part.well else nmos).append(part)
     return nmos, pmos, caps
+
+
+def sense_feeds(items):
+    """the bias's resistors from inp and inn, which are drawn beside the pair"""
+    if not items:
+        return None, None
+    p = [item for item in items if "inp" in item.nets]
+    n = [item for item in items if "inn" in item.nets]
+    if len(items) != 2 or len(p) != 1 or len(n) != 1 or p[0].kind not in ("rppd", "rsil") or "inn" in p[0].nets:
+        raise LayoutError(f"{', '.join(item.key for item in items)}: beside the pair, one resistor "
+                          "from each input is drawn")
+    return p[0], n[0]
+
+
+def channel_order(nets, caps):
+    """the caps' nets in the middle, each beside its partner where it can be, the rest around them"""
+    middle = []
+    for item in caps:
+        for net, partner in (item.nets, item.nets[::-1]):
+            if net in middle:
+                continue
+            if partner in middle:
+                middle.insert(middle.index(partner) + 1, net)
+            else:
+                middle.append(net)
+    others = [net for net in nets if net not in middle]
+    half = len(others) // 2
+    return others[:half] + middle + others[half:]
 
 
 # channels
@@ -646,19 +820,21 @@ def tracks(entries):
     """(net or pair, width): supplies wide, the nets that carry I1, IL or I5 at rf width"""
     widths = {"vdd": WIDE, "vss": WIDE}
     widths.update({net: RF for pair in ("inp", "xp", "outp", "s5") for net in pair_of(pair)})
-    return [(entry, widths.get(entry if isinstance(entry, str) else entry[0], NARROW)) for entry in entries]
+    return [(entry, widths.get(entry if isinstance(entry, str) or entry is None else entry[0], NARROW))
+            for entry in entries]
 
 
-# every bias net, the caps' nets in the middle, where the caps over the channel reach both of theirs
-middle = ["sense", "vcas", "vbn", "vss", "vdd", "vbp", "stage", "zero"]
-bias_all = []
-for _, _, _, nets in BIAS:
-    bias_all += [net for net in nets if net not in bias_all]
-others = [net for net in bias_all if net not in middle]
-bias_nets = others[:len(others) // 2] + [net for net in middle if net in bias_all] + others[len(others) // 2:]
-bias_channel = Channel("bias", tracks(bias_nets))
+bias_devices = [item for item in DEVICES.values() if item.block == "xbias"]
+feed_p, feed_n = sense_feeds([item for item in bias_devices if {"inp", "inn"} & set(item.nets)])
+bias_devices = [item for item in bias_devices if item not in (feed_p, feed_n)]
+sense_net = None if feed_p is None else [net for net in feed_p.nets if net != "inp"][0]
+bias_all = ["vss"]
+for item in bias_devices:
+    bias_all += [net for net in item.nets if net not in bias_all]
+bias_channel = Channel("bias", tracks(channel_order(bias_all, [item for item in bias_devices
+                                                               if item.kind == "cmim"])))
 # the quiet sense track keeps the inputs' two tracks apart
-pair_channel = Channel("pair", tracks([pair_of("xp"), ("inn", "inp"), "sense", pair_of("inp"), "vbn",
+pair_channel = Channel("pair", tracks([pair_of("xp"), ("inn", "inp"), sense_net, pair_of("inp"), "vbn",
                                        pair_of("gp"), "vss"]))
 upper_channel = Channel("upper", tracks([pair_of("blp"), "vbp", pair_of("g5"), pair_of("s5"), pair_of("xp"),
                                          "vcas", "vdd", pair_of("outp"), "vss"]))
@@ -668,41 +844,47 @@ for channel in (bias_channel, pair_channel, upper_channel):
 
 # rf part, mirrored about x = 0: the p side's devices on the left
 
-dummy_size = dict(w=PAIR["w"] / PAIR["ng"] * PAIR_DUMMY_FINGERS, l=PAIR["l"], ng=PAIR_DUMMY_FINGERS)
-m1 = mos_part("xm1", "nmos", PAIR, ("xp", "gp", "inp"), rf=True)
-dummy = mos_part("pair_dummy", "nmos", dummy_size, ("vss", "vss", "vss"))
-pair_feed = resistor("xrg1", "rppd", PAIR_GATE_FEED["w"], PAIR_GATE_FEED["l"], ("vbn", "gp"))
-sense = resistor("xrsense1", "rppd", SENSE["w"], SENSE["l"], ("sense", "inp"), rf=True)   # inp at the inner end
-for part in (m1, dummy, pair_feed, sense):
-    part.mirror()
+xm1 = device("xpair", "xm1")
+m1 = mos_part(xm1, rf=True, current=I1)
+m1.mirror(device("xpair", "xm2"))
+finger = xm1.size["w"] / xm1.size["ng"]
+dummy = mos("pair_dummy", "nmos", finger * PAIR_DUMMY_FINGERS, xm1.size["l"], PAIR_DUMMY_FINGERS, ("vss",) * 3)
+dummy.mirror()
+pair_feed = resistor_part(device("xpair", "xrg1"), inner=m1.nets["g"])
+pair_feed.mirror(device("xpair", "xrg2"))
+outside = [pair_feed]
+if feed_p is not None:
+    sense = resistor_part(feed_p, inner=m1.nets["s"], rf=True)
+    sense.mirror(feed_n)
+    outside.append(sense)
 pair = Row("up", pair_channel)
 ring_edge = fill(pair, [dummy, m1, dummy], -2.5, leftwards=True, gap=0.6)
 ring_left = ring_edge - 2.5
-fill(pair, [pair_feed, sense], ring_left - 2.0, leftwards=True)
+fill(pair, outside, ring_left - 2.0, leftwards=True)
 mirrored(pair)
 
-cascode = mos_part("xm3", "nmos", CASCODE, ("outp", "vcas", "xp"), rf=True)
-load = resistor("xrl1", "rsil", LOAD["w"], LOAD["l"], ("vdd", "outp"), rf=True)
-for part in (cascode, load):
-    part.mirror()
+cascode = mos_part(device("xcascode", "xm3"), rf=True, current=IL)
+cascode.mirror(device("xcascode", "xm4"))
+load = resistor_part(device("xload", "xrl1"), rf=True, current=IL)
+load.mirror(device("xload", "xrl2"))
 lower = Row("up", upper_channel)
 feedthrough = [(-FEEDTHROUGH, RF_PIN, -INFINITE, INFINITE), (FEEDTHROUGH, RF_PIN, -INFINITE, INFINITE)]
 fill(lower, [cascode, load], -FEEDTHROUGH - 2.0, leftwards=True)
 mirrored(lower)
 
-bleeder = mos_part("xm5", "pmos", BLEEDER, ("xp", "g5", "s5"), rf=True)
-degeneration = resistor("xr5", "rppd", BLEEDER_DEGENERATION["w"], BLEEDER_DEGENERATION["l"], ("vdd", "s5"),
-                        rf=True, well="vdd", tie=True)
-bleeder_feed = resistor("xrg5", "rppd", BLEEDER_GATE_FEED["w"], BLEEDER_GATE_FEED["l"], ("g5", "vbp"), well="vdd")
-for part in (bleeder, degeneration, bleeder_feed):
-    part.mirror()
+bleeder = mos_part(device("xbleeder", "xm5"), rf=True, current=I5)
+bleeder.mirror(device("xbleeder", "xm6"))
+degeneration = resistor_part(device("xbleeder", "xr5"), rf=True, current=I5)
+degeneration.mirror(device("xbleeder", "xr6"))
+bleeder_feed = resistor_part(device("xbleeder", "xrg1"))
+bleeder_feed.mirror(device("xbleeder", "xrg2"))
 upper = Row("down", upper_channel)
 fill(upper, [bleeder, degeneration, bleeder_feed], -FEEDTHROUGH - 2.0, lower.all_columns() + feedthrough,
      leftwards=True)
 mirrored(upper)
 
 # bias block: nmos and vss resistors face down, pmos and wells face up, one channel between
-bias_nmos, bias_pmos, bias_caps = bias_parts()
+bias_nmos, bias_pmos, bias_caps = bias_parts(bias_devices)
 bias_top = Row("down", bias_channel)
 end = fill(bias_top, bias_nmos, 0.0)
 bias_bottom = Row("up", bias_channel)
@@ -726,7 +908,8 @@ bias_tap_top = tap_strip("ptap1", left - 3.0, right + 3.0, bias_tap_bottom, "vss
                          [left - 2.0, right + 2.0])
 
 # the pair's caps, centred on the pair channel, may hang below the ring
-below = CROSS_CAP["l"] / 2 + 0.6 - (2 * 0.78 + 3.0 + pair.height() + 1.0 + pair_channel.height / 2)
+cross = [device("xpair", "xcc1"), device("xpair", "xcc2")]
+below = max(item.size["l"] for item in cross) / 2 + 0.6 - (2 * 0.78 + 3.0 + pair.height() + 1.0 + pair_channel.height / 2)
 ring_bottom = bias_tap_top + RF_CLEARANCE + max(0.0, below)
 ring_right = -ring_left
 y = tap_strip("ptap1", ring_left, ring_right, ring_bottom, "vss", pair_channel, []) + 1.5
@@ -752,7 +935,7 @@ y = upper_channel.top + 1.0
 place_row(upper, y, upper_channel)
 for sign in (-1, 1):
     well_over([box for part, box in upper.placed
-               if part.cell.name in ("xr5", "xrg5") and sign * box.center().x > 0])
+               if part.cell in (degeneration.cell, bleeder_feed.cell) and sign * box.center().x > 0])
 
 # xp and xn up from the pair to the cascodes and bleeders
 for net, x in (("xp", -FEEDTHROUGH), ("xn", FEEDTHROUGH)):
@@ -761,32 +944,34 @@ for net, x in (("xp", -FEEDTHROUGH), ("xn", FEEDTHROUGH)):
 # caps over the channel ends
 plates = []
 left, right = upper.span()
-x = left - 5.0 - BLEEDER_CAP["w"] - 0.6
-plates.append(capacitor("xcb1", BLEEDER_CAP, ("g5", "blp"), upper_channel, x))
-plates.append(capacitor("xcb2", BLEEDER_CAP, ("g6", "bln"), upper_channel, -x, mirror=True))
+for item, sign in ((device("xbleeder", "xcb1"), 1), (device("xbleeder", "xcb2"), -1)):
+    x = left - 5.0 - item.size["w"] - 0.6
+    plates.append(capacitor(item, upper_channel, sign * x, mirror=sign < 0))
 
 # cross-coupling caps over the gate feeds, beside the ring
-x = ring_left - 3.0 - CROSS_CAP["w"] - 0.6
-plates.append(capacitor("xcc1", CROSS_CAP, ("gp", "inn"), pair_channel, x))
-plates.append(capacitor("xcc2", CROSS_CAP, ("gn", "inp"), pair_channel, -x, mirror=True))
+for item, sign in zip(cross, (1, -1)):
+    x = ring_left - 3.0 - item.size["w"] - 0.6
+    plates.append(capacitor(item, pair_channel, sign * x, mirror=sign < 0))
 
-if min(box.bottom for box in plates) < bias_tap_top + RF_CLEARANCE:
+# the caps sit on the 5 nm grid, which may take up to half a step off the clearance
+if min(box.bottom for box in plates) < bias_tap_top + RF_CLEARANCE - 0.005:
     raise LayoutError("the rf caps come within the coupling halo of the bias block")
 
 x = span_bias[0] + 2.0
-for name, size, nets in bias_caps:
-    plates.append(capacitor(name, size, nets, bias_channel, x))
-    x += size["w"] + 9.0
+for item in bias_caps:
+    plates.append(capacitor(item, bias_channel, x))
+    x += item.size["w"] + 9.0
 
 # bias nets up both sides, mirrored, outside everything
 edge = max([abs(box.left) for box in plates] + [abs(box.right) for box in plates]
            + [abs(value) for row in (pair, lower, upper, bias_top, bias_bottom) for value in row.span()]) + 4.0
+risers = [net for net in bias_channel.nets() if pair_channel.holds(net) or upper_channel.holds(net)]
 x = edge
-for net, channels, width in (
-        ("sense", [bias_channel, pair_channel], PIN), ("vbn", [bias_channel, pair_channel], PIN),
-        ("vss", [bias_channel, pair_channel, upper_channel], PIN),
-        ("vcas", [bias_channel, upper_channel], PIN), ("vbp", [bias_channel, upper_channel], PIN),
-        ("vdd", [bias_channel, upper_channel], WIDE)):
+
+# the pair's nets innermost, the supply outermost
+for net in sorted(risers, key=lambda net: (upper_channel.holds(net), not pair_channel.holds(net), net == "vdd")):
+    channels = [channel for channel in (bias_channel, pair_channel, upper_channel) if channel.holds(net)]
+    width = WIDE if net == "vdd" else PIN
     x += RISER_PITCH / 2 + width / 2
     for sign in (-1, 1):
         riser(net, sign * x, channels, width)
@@ -808,6 +993,26 @@ for channel in (upper_channel, pair_channel, bias_channel):
 missing = set(PORTS) - named
 if missing:
     raise LayoutError(f"unlabelled ports: {sorted(missing)}")
+missing = set(DEVICES) - drawn
+if missing:
+    raise LayoutError(f"devices of {CORE} not drawn: {sorted(missing)}")
+
+# vias against the current they carry
+least = {}
+for net, via, number, current, place in vias_drawn:
+    key = (net, via)
+    if key not in least or (number, -current) < (least[key][0], -least[key][1]):
+        least[key] = (number, current, place)
+short = [f"{net} {VIA_NAMES[via]} at {place}: {number} vias for {current:.2f} mA"
+         for net, via, number, current, place in vias_drawn if number * VIA_LIMIT[via] < current]
+gds = os.environ.get("GDS", "build/gds/lna_core.gds")
+with open(os.path.splitext(gds)[0] + "_vias.txt", "w") as summary:
+    summary.write(f"{'net':6} {'layer':8} {'vias':>5} {'current_ma':>11} {'limit_ma':>9}  place\n")
+    for (net, via), (number, current, place) in sorted(least.items()):
+        summary.write(f"{net:6} {VIA_NAMES[via]:8} {number:5d} {current:11.3f} {number * VIA_LIMIT[via]:9.2f}  "
+                      f"{place}\n")
+if short:
+    raise LayoutError("too few vias for the current: " + "; ".join(short))
 
 if os.environ.get("LAYOUT_DEBUG"):
     for name, row in (("pair", pair), ("lower", lower), ("upper", upper), ("bias_top", bias_top),
@@ -815,4 +1020,4 @@ if os.environ.get("LAYOUT_DEBUG"):
         print(name, [round(value, 2) for value in row.span()], round(row.height(), 2))
     print("box", top.dbbox())
 
-layout.write(os.environ.get("GDS", "build/gds/lna_core.gds"))
+layout.write(gds)
