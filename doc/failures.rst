@@ -163,3 +163,13 @@ Gain fault no longer caught
 ---------------------------
 
 The slip that joins one cross-coupling cap to its own input lowers the least gain only to 14.4 dB (fast_cold) against the 12 dB limit, because the gain is now near 19 dB at its worst. The design keeps its gain. The noise row still catches the same slip, and the gain entry is listed in signoff/pending as a miss.
+
+Cascode copy and VCAS feed out of saturation
+--------------------------------------------
+
+The cascode copy xmcr had its drain on the replica's gate, which sits only 0.49 V up at ff and 85 C, so it ran 54 mV into triode at fast_wcs_hot_low with the replica's drain held near 0.35 V. The VCAS feed xmpcas carried 100 uA at 2.5 uA/um, whose Vdsat of about 0.21 V did not fit in the 0.16 V between VCAS and a 1.14 V supply at slow_hot. The copy's drain now sits 0.1 V above the replica's gate on xrshift, and the feed runs at 0.125 uA/um from its own reference diode, with VCAS about 30 mV lower at ss and 1.14 V. Both are inside the least margin (op bench).
+
+Latch of the bias at fast_cold with a halved amplifier
+------------------------------------------------------
+
+A trial that halved the bias amplifier's tails and output sink for power lost 45 degrees of phase margin at fast_hot (44.6 degrees), slowed the turn-on to 524 ns at slow_cold with the coil at 33.93 ohm, and, with pair b's tail retuned to 20/16 of pair a's to hold I1 over the coil range, latched the bias at fast_cold with 33.93 ohm, I1 more than doubled (schematic). The path through M1, the coil and the sense resistors is positive feedback, and a higher gain from the pins to VBN brings it to one. The amplifier keeps its currents and its 4/3 ratio, and the power was saved in the replica, the pmos reference and the VCAS branch instead.

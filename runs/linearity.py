@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
@@ -208,6 +210,7 @@ def compression():
         pins_p1db = compression_point(power, [step["gain_db"] for step in steps])
     except MeasureError as error:
         raise RunError(f"compression point: {error}") from None
+    output_p1db = float(np.interp(p1db, power, [step["output_dbv"] for step in steps]))
     model, reason = model_figures("build/compression_model.log")
 
     text = [
@@ -234,6 +237,7 @@ def compression():
         "| Figure | Transistors | Model |",
         "|---|---:|---:|",
         f"| Input 1 dB compression point | {p1db:.2f} dBm | {model_cell(model, 'p1db_dbm')} |",
+        f"| Output at that point, differential | {output_p1db:.2f} dBV peak | |",
         f"| Input 1 dB compression point of the voltage gain at the pins | {pins_p1db:.2f} dBm | |",
         f"| IIP3, worse side | in runs/twotone.txt | {model_cell(model, 'iip3_dbm')} |",
     ]
