@@ -28,143 +28,164 @@ venable enable 0 {vdd}
 renable enable en 1k
 
 * operating-point probes. each is a copy of a core device whose terminals
-* follow the core's nets, so that its vds and vdsat are those of the device
-* itself; an extracted core renumbers its devices, so they can't be read there.
-* the core's terminal voltages are copied onto the probes after the first op
+* follow the core's nets, so that its vds is that of the device itself; an
+* extracted core renumbers its devices, so they can't be read there. the
+* core's terminal voltages are copied onto the probes after the first op.
+* the probes draw no mismatch of their own (mm_ok=0), so in a mismatch sample
+* vds is exact and vdsat is that of the nominal device, off by about the
+* device's own threshold draw (1 mV for m1, 1.7 mV for m3, 0.9 mV for m5)
 
 vm1_d m1_d 0 0
 vm1_g m1_g 0 0
 vm1_s m1_s 0 0
 vm1_b m1_b 0 0
-xprobe_m1 m1_d m1_g m1_s m1_b sg13_lv_nmos w=108u l=0.13u ng=48 as=21.2p ad=20.52p ps=131.3u pd=126.2u
+xprobe_m1 m1_d m1_g m1_s m1_b sg13_lv_nmos w=108u l=0.13u ng=48 as=21.2p ad=20.52p ps=131.3u pd=126.2u mm_ok=0
+
+vm2_d m2_d 0 0
+vm2_g m2_g 0 0
+vm2_s m2_s 0 0
+vm2_b m2_b 0 0
+xprobe_m2 m2_d m2_g m2_s m2_b sg13_lv_nmos w=108u l=0.13u ng=48 as=21.2p ad=20.52p ps=131.3u pd=126.2u mm_ok=0
 
 vm3_d m3_d 0 0
 vm3_g m3_g 0 0
 vm3_s m3_s 0 0
 vm3_b m3_b 0 0
-xprobe_m3 m3_d m3_g m3_s m3_b sg13_lv_nmos w=42u l=0.13u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u
+xprobe_m3 m3_d m3_g m3_s m3_b sg13_lv_nmos w=42u l=0.13u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u mm_ok=0
+
+vm4_d m4_d 0 0
+vm4_g m4_g 0 0
+vm4_s m4_s 0 0
+vm4_b m4_b 0 0
+xprobe_m4 m4_d m4_g m4_s m4_b sg13_lv_nmos w=42u l=0.13u ng=21 as=8.28p ad=8.28p ps=52.28u pd=52.28u mm_ok=0
 
 vm5_d m5_d 0 0
 vm5_g m5_g 0 0
 vm5_s m5_s 0 0
 vm5_b m5_b 0 0
-xprobe_m5 m5_d m5_g m5_s m5_b sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+xprobe_m5 m5_d m5_g m5_s m5_b sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u mm_ok=0
+
+vm6_d m6_d 0 0
+vm6_g m6_g 0 0
+vm6_s m6_s 0 0
+vm6_b m6_b 0 0
+xprobe_m6 m6_d m6_g m6_s m6_b sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u mm_ok=0
 
 vreplica_d replica_d 0 0
 vreplica_g replica_g 0 0
 vreplica_s replica_s 0 0
 vreplica_b replica_b 0 0
-xprobe_replica replica_d replica_g replica_s replica_b sg13_lv_nmos w=13.5u l=0.13u ng=6 as=2.82p ad=2.57p ps=17.69u pd=15.78u
+xprobe_replica replica_d replica_g replica_s replica_b sg13_lv_nmos w=18u l=0.13u ng=8 as=3.76p ad=3.42p ps=23.59u pd=21.04u mm_ok=0
 
 
 vcascode_copy_d cascode_copy_d 0 0
 vcascode_copy_g cascode_copy_g 0 0
 vcascode_copy_s cascode_copy_s 0 0
 vcascode_copy_b cascode_copy_b 0 0
-xprobe_cascode_copy cascode_copy_d cascode_copy_g cascode_copy_s cascode_copy_b sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.66p ps=18.96u pd=16.66u
+xprobe_cascode_copy cascode_copy_d cascode_copy_g cascode_copy_s cascode_copy_b sg13_lv_nmos w=18u l=0.13u ng=9 as=3.72p ad=3.42p ps=23.72u pd=21.42u mm_ok=0
 
 vm5_replica_d m5_replica_d 0 0
 vm5_replica_g m5_replica_g 0 0
 vm5_replica_s m5_replica_s 0 0
 vm5_replica_b m5_replica_b 0 0
-xprobe_m5_replica m5_replica_d m5_replica_g m5_replica_s m5_replica_b sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+xprobe_m5_replica m5_replica_d m5_replica_g m5_replica_s m5_replica_b sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u mm_ok=0
 
 vreplica_feed_d replica_feed_d 0 0
 vreplica_feed_g replica_feed_g 0 0
 vreplica_feed_s replica_feed_s 0 0
 vreplica_feed_b replica_feed_b 0 0
-xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=83u l=2u ng=20 as=16.93p ad=15.77p ps=101.4u pd=92.3u
+xprobe_replica_feed replica_feed_d replica_feed_g replica_feed_s replica_feed_b sg13_lv_pmos w=109u l=1u ng=20 as=22.2p ad=20.7p ps=129.9u pd=118.8u mm_ok=0
 
 vm5_replica_sink_d m5_replica_sink_d 0 0
 vm5_replica_sink_g m5_replica_sink_g 0 0
 vm5_replica_sink_s m5_replica_sink_s 0 0
 vm5_replica_sink_b m5_replica_sink_b 0 0
-xprobe_m5_replica_sink m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b sg13_lv_nmos w=150u l=1u ng=30 as=30p ad=28.5p ps=172u pd=161.4u
+xprobe_m5_replica_sink m5_replica_sink_d m5_replica_sink_g m5_replica_sink_s m5_replica_sink_b sg13_lv_nmos w=75u l=1u ng=15 as=15.2p ad=14.25p ps=97.4u pd=80.7u mm_ok=0
 
 vtail_a_d tail_a_d 0 0
 vtail_a_g tail_a_g 0 0
 vtail_a_s tail_a_s 0 0
 vtail_a_b tail_a_b 0 0
-xprobe_tail_a tail_a_d tail_a_g tail_a_s tail_a_b sg13_lv_nmos w=30u l=1u ng=6 as=7.8p ad=5.7p ps=42.88u pd=32.28u
+xprobe_tail_a tail_a_d tail_a_g tail_a_s tail_a_b sg13_lv_nmos w=30u l=1u ng=6 as=7.8p ad=5.7p ps=42.88u pd=32.28u mm_ok=0
 
 vtail_b_d tail_b_d 0 0
 vtail_b_g tail_b_g 0 0
 vtail_b_s tail_b_s 0 0
 vtail_b_b tail_b_b 0 0
-xprobe_tail_b tail_b_d tail_b_g tail_b_s tail_b_b sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
+xprobe_tail_b tail_b_d tail_b_g tail_b_s tail_b_b sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u mm_ok=0
 
 vpair_a1_d pair_a1_d 0 0
 vpair_a1_g pair_a1_g 0 0
 vpair_a1_s pair_a1_s 0 0
 vpair_a1_b pair_a1_b 0 0
-xprobe_pair_a1 pair_a1_d pair_a1_g pair_a1_s pair_a1_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xprobe_pair_a1 pair_a1_d pair_a1_g pair_a1_s pair_a1_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u mm_ok=0
 
 vpair_a2_d pair_a2_d 0 0
 vpair_a2_g pair_a2_g 0 0
 vpair_a2_s pair_a2_s 0 0
 vpair_a2_b pair_a2_b 0 0
-xprobe_pair_a2 pair_a2_d pair_a2_g pair_a2_s pair_a2_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xprobe_pair_a2 pair_a2_d pair_a2_g pair_a2_s pair_a2_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u mm_ok=0
 
 vpair_b1_d pair_b1_d 0 0
 vpair_b1_g pair_b1_g 0 0
 vpair_b1_s pair_b1_s 0 0
 vpair_b1_b pair_b1_b 0 0
-xprobe_pair_b1 pair_b1_d pair_b1_g pair_b1_s pair_b1_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xprobe_pair_b1 pair_b1_d pair_b1_g pair_b1_s pair_b1_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u mm_ok=0
 
 vpair_b2_d pair_b2_d 0 0
 vpair_b2_g pair_b2_g 0 0
 vpair_b2_s pair_b2_s 0 0
 vpair_b2_b pair_b2_b 0 0
-xprobe_pair_b2 pair_b2_d pair_b2_g pair_b2_s pair_b2_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+xprobe_pair_b2 pair_b2_d pair_b2_g pair_b2_s pair_b2_b sg13_lv_nmos w=20u l=4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u mm_ok=0
 
 voutput_stage_d output_stage_d 0 0
 voutput_stage_g output_stage_g 0 0
 voutput_stage_s output_stage_s 0 0
 voutput_stage_b output_stage_b 0 0
-xprobe_output_stage output_stage_d output_stage_g output_stage_s output_stage_b sg13_lv_pmos w=45.6u l=2u ng=4 as=12.08p ad=8.664p ps=69.4u pd=46.12u
+xprobe_output_stage output_stage_d output_stage_g output_stage_s output_stage_b sg13_lv_pmos w=45.6u l=2u ng=4 as=12.08p ad=8.664p ps=69.4u pd=46.12u mm_ok=0
 
 voutput_sink_d output_sink_d 0 0
 voutput_sink_g output_sink_g 0 0
 voutput_sink_s output_sink_s 0 0
 voutput_sink_b output_sink_b 0 0
-xprobe_output_sink output_sink_d output_sink_g output_sink_s output_sink_b sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
+xprobe_output_sink output_sink_d output_sink_g output_sink_s output_sink_b sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u mm_ok=0
 
 
 vcascode_feed_d cascode_feed_d 0 0
 vcascode_feed_g cascode_feed_g 0 0
 vcascode_feed_s cascode_feed_s 0 0
 vcascode_feed_b cascode_feed_b 0 0
-xprobe_cascode_feed cascode_feed_d cascode_feed_g cascode_feed_s cascode_feed_b sg13_lv_pmos w=200u l=0.5u ng=40 as=42p ad=36p ps=256.8u pd=223.2u
+xprobe_cascode_feed cascode_feed_d cascode_feed_g cascode_feed_s cascode_feed_b sg13_lv_pmos w=200u l=0.5u ng=40 as=42p ad=36p ps=256.8u pd=223.2u mm_ok=0
 
 vshift_sink_d shift_sink_d 0 0
 vshift_sink_g shift_sink_g 0 0
 vshift_sink_s shift_sink_s 0 0
 vshift_sink_b shift_sink_b 0 0
-xprobe_shift_sink shift_sink_d shift_sink_g shift_sink_s shift_sink_b sg13_lv_nmos w=15u l=1u ng=3 as=3.9p ad=2.85p ps=21.44u pd=16.14u
+xprobe_shift_sink shift_sink_d shift_sink_g shift_sink_s shift_sink_b sg13_lv_nmos w=15u l=1u ng=3 as=3.9p ad=2.85p ps=21.44u pd=16.14u mm_ok=0
 
 vshifter_feed_d shifter_feed_d 0 0
 vshifter_feed_g shifter_feed_g 0 0
 vshifter_feed_s shifter_feed_s 0 0
 vshifter_feed_b shifter_feed_b 0 0
-xprobe_shifter_feed shifter_feed_d shifter_feed_g shifter_feed_s shifter_feed_b sg13_lv_pmos w=8u l=2u ng=2 as=1.96p ad=1.04p ps=12.56u pd=6.28u
+xprobe_shifter_feed shifter_feed_d shifter_feed_g shifter_feed_s shifter_feed_b sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=23.8u pd=18.9u mm_ok=0
 
 vtail_feed_d tail_feed_d 0 0
 vtail_feed_g tail_feed_g 0 0
 vtail_feed_s tail_feed_s 0 0
 vtail_feed_b tail_feed_b 0 0
-xprobe_tail_feed tail_feed_d tail_feed_g tail_feed_s tail_feed_b sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
+xprobe_tail_feed tail_feed_d tail_feed_g tail_feed_s tail_feed_b sg13_lv_pmos w=10u l=1u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u mm_ok=0
 
 vcascode_reference_d cascode_reference_d 0 0
 vcascode_reference_g cascode_reference_g 0 0
 vcascode_reference_s cascode_reference_s 0 0
 vcascode_reference_b cascode_reference_b 0 0
-xprobe_cascode_reference cascode_reference_d cascode_reference_g cascode_reference_s cascode_reference_b sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xprobe_cascode_reference cascode_reference_d cascode_reference_g cascode_reference_s cascode_reference_b sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok=0
 
 vreference_mirror_d reference_mirror_d 0 0
 vreference_mirror_g reference_mirror_g 0 0
 vreference_mirror_s reference_mirror_s 0 0
 vreference_mirror_b reference_mirror_b 0 0
-xprobe_reference_mirror reference_mirror_d reference_mirror_g reference_mirror_s reference_mirror_b sg13_lv_nmos w=8u l=4u ng=4 as=1.82p ad=1.52p ps=11.82u pd=9.52u
+xprobe_reference_mirror reference_mirror_d reference_mirror_g reference_mirror_s reference_mirror_b sg13_lv_nmos w=8u l=4u ng=4 as=1.82p ad=1.52p ps=11.82u pd=9.52u mm_ok=0
 
 .control
 op
@@ -173,13 +194,23 @@ op
 alter vm1_d dc = v(xcore.xp)
 alter vm1_g dc = v(xcore.xpair.gp)
 alter vm1_s dc = v(inp)
+alter vm2_d dc = v(xcore.xn)
+alter vm2_g dc = v(xcore.xpair.gn)
+alter vm2_s dc = v(inn)
 alter vm3_d dc = v(outp)
 alter vm3_g dc = v(xcore.vcas)
 alter vm3_s dc = v(xcore.xp)
+alter vm4_d dc = v(outn)
+alter vm4_g dc = v(xcore.vcas)
+alter vm4_s dc = v(xcore.xn)
 alter vm5_d dc = v(xcore.xp)
 alter vm5_g dc = v(xcore.xbleeder.g5)
 alter vm5_s dc = v(xcore.xbleeder.s5)
 alter vm5_b dc = v(xcore.xbleeder.s5)
+alter vm6_d dc = v(xcore.xn)
+alter vm6_g dc = v(xcore.xbleeder.g6)
+alter vm6_s dc = v(xcore.xbleeder.s6)
+alter vm6_b dc = v(xcore.xbleeder.s6)
 alter vreplica_d dc = v(xcore.xbias.drep)
 alter vreplica_g dc = v(xcore.xbias.grep)
 alter vcascode_copy_d dc = v(xcore.xbias.dcr)
@@ -246,8 +277,22 @@ print i1_ma i5_ma il_ma supply_on_ma
 
 * vds - vdsat of the signal path, the replicas and the bias amplifier
 let margin_m1_mv = 1000 * (@n.xprobe_m1.nsg13_lv_nmos[vds] - @n.xprobe_m1.nsg13_lv_nmos[vdss])
+let margin_m2_mv = 1000 * (@n.xprobe_m2.nsg13_lv_nmos[vds] - @n.xprobe_m2.nsg13_lv_nmos[vdss])
 let margin_m3_mv = 1000 * (@n.xprobe_m3.nsg13_lv_nmos[vds] - @n.xprobe_m3.nsg13_lv_nmos[vdss])
+let margin_m4_mv = 1000 * (@n.xprobe_m4.nsg13_lv_nmos[vds] - @n.xprobe_m4.nsg13_lv_nmos[vdss])
 let margin_m5_mv = 1000 * (abs(@n.xprobe_m5.nsg13_lv_pmos[vds]) - abs(@n.xprobe_m5.nsg13_lv_pmos[vdss]))
+let margin_m6_mv = 1000 * (abs(@n.xprobe_m6.nsg13_lv_pmos[vds]) - abs(@n.xprobe_m6.nsg13_lv_pmos[vdss]))
+
+* each signal-path figure is the lesser side's
+if margin_m2_mv < margin_m1_mv
+  let margin_m1_mv = margin_m2_mv
+end
+if margin_m4_mv < margin_m3_mv
+  let margin_m3_mv = margin_m4_mv
+end
+if margin_m6_mv < margin_m5_mv
+  let margin_m5_mv = margin_m6_mv
+end
 let margin_replica_mv = 1000 * (@n.xprobe_replica.nsg13_lv_nmos[vds] - @n.xprobe_replica.nsg13_lv_nmos[vdss])
 let margin_cascode_copy_mv = 1000 * (@n.xprobe_cascode_copy.nsg13_lv_nmos[vds] - @n.xprobe_cascode_copy.nsg13_lv_nmos[vdss])
 let margin_m5_replica_mv = 1000 * (abs(@n.xprobe_m5_replica.nsg13_lv_pmos[vds]) - abs(@n.xprobe_m5_replica.nsg13_lv_pmos[vdss]))

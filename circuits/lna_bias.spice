@@ -13,14 +13,16 @@ xmref iref iref vss vss sg13_lv_nmos w=16u l=4u ng=8 as=3.64p ad=3.04p ps=23.64u
 xmnp pg iref vss vss sg13_lv_nmos w=8u l=4u ng=4 as=1.82p ad=1.52p ps=11.82u pd=9.52u
 xmnc pgc iref vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* pmos mirrors at 2 um length and 2.5 uA/um, where their vt mismatch costs
-* little current: 208 uA into the m1 replica and its level shift, 20 uA into
-* each level shifter, 25 uA into the tail diode
-xmpref pg pg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
-xmprep dcr pg vdd vdd sg13_lv_pmos w=83u l=2u ng=20 as=16.93p ad=15.77p ps=101.4u pd=92.3u
-xmps1 shift1 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.96p ad=1.04p ps=12.56u pd=6.28u
-xmps2 shift2 pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.96p ad=1.04p ps=12.56u pd=6.28u
-xmpt tailgate pg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
+* pmos mirrors at 1 um length and 2.5 uA/um, small so that pg, which starts
+* from vdd, falls fast after en rises: 268 uA into the m1 replica and its
+* level shift, 25 uA into the tail diode. the level shifters' feeds, 20 uA
+* each, are 2 um long for the area that their match needs, because it sets
+* vbn through the followers
+xmpref pg pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
+xmprep dcr pg vdd vdd sg13_lv_pmos w=109u l=1u ng=20 as=22.2p ad=20.7p ps=129.9u pd=118.8u
+xmps1 shift1 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=23.8u pd=18.9u
+xmps2 shift2 pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=3.4p ad=2.72p ps=23.8u pd=18.9u
+xmpt tailgate pg vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=2.3p ad=1.3p ps=14.6u pd=7.3u
 
 * cascode-gate feed, 25 uA at 0.125 uA/um. deep in weak inversion its vdsat is
 * near 0.13 V at 85 C, so that it stays saturated with vcas 0.19 V under a
@@ -28,24 +30,25 @@ xmpt tailgate pg vdd vdd sg13_lv_pmos w=10u l=2u ng=2 as=2.3p ad=1.3p ps=14.6u p
 xmpcr pgc pgc vdd vdd sg13_lv_pmos w=50u l=0.5u ng=10 as=10.5p ad=9p ps=64.2u pd=55.8u
 xmpcas vcas pgc vdd vdd sg13_lv_pmos w=200u l=0.5u ng=40 as=42p ad=36p ps=256.8u pd=223.2u
 
-* pair tails, 18.8 and 25 uA, 94 uA under the m5 replica and 9.4 uA for the
+* pair tails, 18.8 and 25 uA, 47 uA under the m5 replica and 9.4 uA for the
 * level shift, from a diode at low density, so that they keep their current
 * with vbp down to 0.2 V
 xmtd tailgate tailgate vss vss sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
 xmta tail_a tailgate vss vss sg13_lv_nmos w=30u l=1u ng=6 as=7.8p ad=5.7p ps=42.88u pd=32.28u
-xmn5 vbp tailgate vss vss sg13_lv_nmos w=150u l=1u ng=30 as=29.3p ad=28.5p ps=191.8u pd=161.4u
+xmn5 vbp tailgate vss vss sg13_lv_nmos w=75u l=1u ng=15 as=15.2p ad=14.25p ps=97.4u pd=80.7u
 xmtb tail_b tailgate vss vss sg13_lv_nmos w=40u l=1u ng=8 as=10.1p ad=7.6p ps=54.92u pd=43.04u
 xmshift grep tailgate vss vss sg13_lv_nmos w=15u l=1u ng=3 as=3.9p ad=2.85p ps=21.44u pd=16.14u
 
-* m1 replica at 1/8, six fingers of m1, its drain held near xp by a copy of
-* the cascode at m3's density
-xmcr dcr vcas drep vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.96p ad=2.66p ps=18.96u pd=16.66u
-xmrep drep grep vss vss sg13_lv_nmos w=13.5u l=0.13u ng=6 as=2.82p ad=2.57p ps=17.69u pd=15.78u
+* m1 replica at 1/6, eight fingers of m1, its drain held near xp by a copy of
+* the cascode at m3's density. fewer fingers widen i1's spread past 3%
+xmcr dcr vcas drep vss sg13_lv_nmos w=18u l=0.13u ng=9 as=3.72p ad=3.42p ps=23.72u pd=21.42u
+xmrep drep grep vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=3.76p ad=3.42p ps=23.59u pd=21.04u
 
-* the replica's gate hangs 0.1 V under the cascode copy's drain, on 10 kohm
+* the replica's gate hangs 0.13 V under the cascode copy's drain, on 13 kohm
 * with the 9.4 uA sink, so that the copy stays saturated where the replica's
-* vgs is low (ff, 85 C). the cap keeps the replica's diode loop a single pole
-xrshift dcr grep vss rppd w=0.5u l=20u
+* vgs is low and vcas high (ff, 85 C, 1.26 V). the cap keeps the replica's
+* diode loop a single pole
+xrshift dcr grep vss rppd w=0.5u l=26u
 xcshift dcr grep cap_cmim w=17.6u l=17.6u
 
 * pins' common dc level, 40 kohm from each pin and 0.5 pF
@@ -80,9 +83,10 @@ xrz zero drive vss rppd w=0.5u l=15u
 * gives the loop bench one element to open the loop at
 xro drive vbn vss rppd w=0.5u l=2u
 
-* m5 replica at 1/8 with eight times the degeneration, cut from the same bar
-xmr5 vbp vbp source5 source5 sg13_lv_pmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-xrr5 vdd source5 vdd rppd w=2u l=20.5u
+* m5 replica at 1/16 with sixteen times the degeneration, the same length of
+* rppd at 1/16 of the width
+xmr5 vbp vbp source5 source5 sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xrr5 vdd source5 vdd rppd w=1u l=20.5u
 
 * cascode gate from a diode at 1.4 times m3's current density on 10 kohm of
 * rppd. the 52 kohm from vdd adds current where vcas sits far below the

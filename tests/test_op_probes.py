@@ -8,8 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 # probe name -> (block subcircuit, device instance)
 PROBED = {
     "m1": ("lna_input_pair", "xm1"),
+    "m2": ("lna_input_pair", "xm2"),
     "m3": ("lna_cascode", "xm3"),
+    "m4": ("lna_cascode", "xm4"),
     "m5": ("lna_bleeder", "xm5"),
+    "m6": ("lna_bleeder", "xm6"),
     "replica": ("lna_bias", "xmrep"),
     "cascode_copy": ("lna_bias", "xmcr"),
     "m5_replica": ("lna_bias", "xmr5"),
