@@ -354,3 +354,87 @@ In the present design gm5 is 6.7 mS, A5 0.96 and gm5 R5 about 2.2, so g5 is 1.9 
      - 53 mV
 
 Every point with a benefit of 0.7 dB or more has an NF of 3.5 dB or more over the band at tt, against the 3.0 dB of the other stretch row. The design takes the quiet end, where the NF row over the band is met at 2.96 dB on the extracted core, and the benefit rows stay in signoff/pending with their best figure.
+
+Bias on less current
+--------------------
+
+The review of the quiet bleeder (findings 21 to 25 of the revised plan) stopped the bias for two devices out of saturation, for its current and for a layout that typed every size again. The bias was redrawn (README, section "Bias"): the cascode-gate feed runs deep in weak inversion from its own reference diode and a 52 kohm rppd from VDD adds current where VCAS sits low, the cascode copy over the M1 replica has its drain 0.13 V above the replica's gate on a level shift, the replica is eight fingers of M1 (1/6) instead of sixteen (1/3), the pmos mirrors are 1 um long at 2.5 uA/um, and the M5 replica is 1/16 of M5. Figures are from ``signoff sim`` of the op, enable, loop, ac, noise and tran benches on the extracted core unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The VCAS feed xmpcas at -55 mV at slow_hot and the cascode copy xmcr at -54 mV at fast_wcs_hot_low, both outside the least margin.
+     - moderate
+     - The feed carries 25 uA at 0.125 uA/um, where its Vdsat is about 0.13 V at 85 C, and VCAS sits about 30 mV lower at ss and 1.14 V. The copy's drain hangs on xrshift, 0.13 V above the replica's gate. Both are in ``margin_least_mv`` and have rows of their own.
+     - ``headroom_cascode_feed``: 56 mV (slow_hot). ``headroom_cascode_copy``: 115 mV (fast_hot). ``headroom_least``: 56 mV. ``crossing_least_mismatch``: 63 mV over 30 samples.
+   * - 22
+     - The bias took 0.99 mA of 4.11 mA at tt (4.93 mW).
+     - moderate
+     - The replica carries 259 uA instead of 500, the pmos reference 25 uA instead of 50, the VCAS branch 36 uA instead of 100 and the M5 replica 47 uA instead of 94. The pmos mirrors whose mismatch set most of I1's spread (the level shifters' feeds) got more area.
+     - ``power``: 4.41 mW at tt (tran). ``crossing_i1_spread``: sigma 3.05% at 0.5 ohm and 2.94% at 33.93 ohm over 30 samples at the crossing, against 3.2% before.
+   * - 23
+     - layout/lna_core.py held 56 sizes and a 46-row table of bias nets that circuits/ also held.
+     - minor
+     - The script reads every model, size and net from circuits/ (layout/circuits.py) and places the bias block from whatever lna_bias.spice holds; a device it cannot place stops the build.
+     - LVS in ``signoff run signoff/lna_core.toml``; tests/test_layout_circuits.py.
+   * - 24
+     - No LEF abstract.
+     - moderate
+     - layout/abstract.py writes build/lef/lna_core.lef from the GDS (``make lef``): outline, the ten ports as pins on their metal4 tracks, every other metal as obstruction.
+     - the ``lef`` check of ``signoff run signoff/lna_core.toml``.
+   * - 25
+     - The datasheet gave no output-referred compression point.
+     - note
+     - ``make compression`` records the output level at the input compression point, and the datasheet gives both.
+     - runs/compression.txt.
+
+The specification and the changed bias netlist went to a reviewer who had no part in the change and who simulated the schematic at every corner, at 180 crossings of process, passives, temperature, supply and coil resistance, with 30 mismatch samples, a supply ramp, and the replica's own loop opened by double injection. The reviewer worked on the design with a replica of six fingers and 2 um pmos mirrors. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - I1's spread over 30 samples at fast_wcs_hot_low was sigma 4.3% on the schematic, which draws one length and width for a whole multi-finger device. The six-finger replica gave 3.8% of it.
+     - serious
+     - The replica has eight fingers. The extracted core, with one device a finger, gave 3.3% with six fingers and 3.05% with eight.
+     - ``crossing_i1_spread``, at most 3.2%, extracted: 3.05%.
+   * - R13
+     - The op bench's probes drew their own mismatch and only the p side was probed. In one sample M1 had 49.5 mV where the bench read 53.2 mV.
+     - serious
+     - The probes carry ``mm_ok=0`` and the bench probes M2, M4 and M6 too, and reads the lesser side. A probe's Vds is then exact, and its Vdsat is that of the nominal device, off by the device's own threshold draw (1 mV for M1, 1.7 mV for M3).
+     - every ``headroom_*`` and ``crossing_*`` row.
+   * - R14
+     - M1 with the coil at 33.93 ohm has 35 mV at ss, bcs passives, 85 C and 1.14 V, 38 mV at -40 C and 49 mV at tt, bcs, 1.14 V (extracted). VCAS rests on 0.26 V of rppd carried by a current that IREF fixes, so it falls by about 40 mV with bcs rppd.
+     - serious
+     - Not fixed. At ss, 85 C and 1.14 V the feed and M1 share about 115 mV, so XP must hold within about 5 mV of its centre over the rppd corners. Trial runs on a copy of the schematic, outside the project, varied the split between the pmos feed and the rppd from VDD (5 to 25 uA, 15.6 to 52 kohm), the diode's size and the level shift over 72 points at ten corners, and the best point left 48 mV at its worst corner, because a larger share of the resistor feed makes VCAS follow the supply and starves the cascode copy at 1.26 V. A feed current that follows 1/R of rppd, or an IREF made so, would remove the corner dependence.
+     - listed in signoff/pending (``crossing_slow_bcs``); ``make crossings``, runs/crossings.txt.
+   * - R15
+     - Over 30 samples at slow_hot the feed falls to 37 mV and M1 with the coil at 33.93 ohm to 36 mV (extracted).
+     - moderate
+     - Not fixed, for the reason of R14: the nominal margins are 56 and 61 mV and their sigma 8 to 12 mV.
+     - ``slow_least_mismatch``, listed in signoff/pending.
+   * - R16
+     - The cascode copy fell to 43 mV in samples at ff, wcs, 85 C and 1.26 V, where the resistor from VDD lifts VCAS 33 mV.
+     - moderate
+     - The level shift went from 0.1 to 0.13 V.
+     - ``make crossings`` at fast_wcs_hot_high: 106 mV nominal, 85 mV over 30 samples (op bench, extracted).
+   * - R17
+     - At ff, bcs, -40 C and 1.26 V the bias latches with a coil of 55 ohm (I1 3.1 mA), through the positive path of M1, the coil and the sense resistors.
+     - note
+     - None. The coil range is 0.5 to 33.93 ohm, and at 50 ohm I1 is still within 11%. The datasheet gives the coil range.
+     - ``i1_coil`` at both ends.
+
+The reviewer found sound: the bias amplifier's loop at every corner and 120 crossings (at least 50.7 degrees and 10.8 dB), the replica's own loop (a single pole near 1 GHz, at least 88.7 degrees over 36 crossings), the turn-on at every corner and under mismatch, start-up from a supply ramp with EN high at 24 crossings with no second state, power-down with no node floating (3.2 uA at most), and I1 within 3.7% over the coil range at every crossing. After the changes that followed the review, the loop and the turn-on were run again on the extracted core: at least 48.7 degrees and 11.8 dB, and at most 463 ns (slow_cold, 33.93 ohm).
