@@ -88,7 +88,7 @@ xro drive vbn vss rppd w=0.5u l=2u
 xmr5 vbp vbp source5 source5 sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrr5 vdd source5 vdd rppd w=1u l=20.5u
 
-* cascode gate from a diode at 1.4 times m3's current density on 10 kohm of
+* cascode gate from a diode near m3's current density on 10 kohm of
 * rppd. the 52 kohm from vdd adds current where vcas sits far below the
 * supply, so that xp rises at ff and at 1.26 V, where m1 needs the room, and
 * stays low at ss and 1.14 V, where the feed has none to spare

@@ -417,7 +417,7 @@ The specification and the changed bias netlist went to a reviewer who had no par
      - The probes carry ``mm_ok=0`` and the bench probes M2, M4 and M6 too, and reads the lesser side. A probe's Vds is then exact, and its Vdsat is that of the nominal device, off by the device's own threshold draw (1 mV for M1, 1.7 mV for M3).
      - every ``headroom_*`` and ``crossing_*`` row.
    * - R14
-     - M1 with the coil at 33.93 ohm has 35 mV at ss, bcs passives, 85 C and 1.14 V, 38 mV at -40 C and 49 mV at tt, bcs, 1.14 V (extracted). VCAS rests on 0.26 V of rppd carried by a current that IREF fixes, so it falls by about 40 mV with bcs rppd.
+     - M1 with the coil at 33.93 ohm has 35 mV at ss, bcs passives, 85 C and 1.14 V, 38 mV at -40 C and 49 mV at tt, bcs, 1.14 V (extracted). VCAS rests on about 0.3 V of rppd carried by a current that IREF fixes, so it falls by about 40 mV with bcs rppd.
      - serious
      - Not fixed. At ss, 85 C and 1.14 V the feed and M1 share about 115 mV, so XP must hold within about 5 mV of its centre over the rppd corners. Trial runs on a copy of the schematic, outside the project, varied the split between the pmos feed and the rppd from VDD (5 to 25 uA, 15.6 to 52 kohm), the diode's size and the level shift over 72 points at ten corners, and the best point left 48 mV at its worst corner, because a larger share of the resistor feed makes VCAS follow the supply and starves the cascode copy at 1.26 V. A feed current that follows 1/R of rppd, or an IREF made so, would remove the corner dependence.
      - listed in signoff/pending (``crossing_slow_bcs``); ``make crossings``, runs/crossings.txt.

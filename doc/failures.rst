@@ -173,3 +173,13 @@ Latch of the bias at fast_cold with a halved amplifier
 ------------------------------------------------------
 
 A trial that halved the bias amplifier's tails and output sink for power lost 45 degrees of phase margin at fast_hot (44.6 degrees), slowed the turn-on to 524 ns at slow_cold with the coil at 33.93 ohm, and, with pair b's tail retuned to 20/16 of pair a's to hold I1 over the coil range, latched the bias at fast_cold with 33.93 ohm, I1 more than doubled (schematic). The path through M1, the coil and the sense resistors is positive feedback, and a higher gain from the pins to VBN brings it to one. The amplifier keeps its currents and its 4/3 ratio, and the power was saved in the replica, the pmos reference and the VCAS branch instead.
+
+I1's spread with a replica of six fingers
+-----------------------------------------
+
+With the replica cut to six fingers of M1 (1/8) for power, I1 spread by sigma 3.3% over the 30 samples at fast_wcs_hot_low on the extracted core, against the 3.2% of the design before, and the replica alone gave 2.45% of it. The replica has eight fingers (1/6), and the spread is 3.05%. The 65 uA that this costs came back from the M5 replica, which went from 1/8 to 1/16 of M5.
+
+Turn-on slowed by long pmos mirrors
+-----------------------------------
+
+Pmos mirrors of 2 um length at 1.25 uA/um, and level-shifter feeds 4 um long, put about 770 um2 of gate on pg, which EN holds at VDD while the core is off and which only the 25 uA of the reference then pulls down. The turn-on at slow_cold with the coil at 33.93 ohm grew to 529 ns against 500 ns (``enable`` bench, extracted). The mirrors are now 1 um long at 2.5 uA/um and the level-shifter feeds 2 um, about 190 um2, and the turn-on is 463 ns.

@@ -58,14 +58,14 @@ The choke is one parameter (`choke_inductance`, 27 nH) of the coil model, whose 
 | Part | Devices | Function |
 |---|---|---|
 | Reference | xmref, xmnp, xmpref (10 um / 1 um) | 50 uA into IREF, 25 uA mirrored to the pmos gate line pg |
-| M1 replica | xmrep (18 um / 0.13 um, 8 fingers of M1), xmcr, xmprep | 259 uA from pg sets the replica's gate grep, a sixth of M1's width, with its drain held near XP by a copy of the cascode |
+| M1 replica | xmrep (18 um / 0.13 um, 8 fingers of M1), xmcr, xmprep | 268 uA from pg, 259 uA of it in the replica, sets the replica's gate grep, a sixth of M1's width, with its drain held near XP by a copy of the cascode |
 | Level shift | xrshift (13 kohm), xcshift (0.5 pF), xmshift (9.4 uA) | grep 0.13 V under the cascode copy's drain, so that the copy stays saturated where the replica's Vgs is low |
 | Pins' level | xrsense1, xrsense2 (40 kohm rppd), xcsense (0.5 pF) | the common dc level of INP and INN, on which the differential signal cancels |
 | Bias amplifier | xmps1/2 feeds (16 um / 2 um), xmfs1/2 followers, xma1/2 and xmb1/2 pairs, xmla/b mirror, xmo output stage, xcc and xrz (1 pF, 7.9 kohm), xro | two stages in unity feedback, VBN = grep + 4/3 of the pins' level, where the 4/3 makes up M1's body effect at its raised source |
 | Bleeder bias | xmr5 (3 um, a sixteenth of M5) on xrr5 (sixteen times R5, the same length of rppd at a sixteenth of the width), xmn5 | VBP, with I5 sixteen times the 47 uA sink |
-| Cascode gate | xmnc, xmpcr, xmpcas (25 uA at 0.125 uA/um), xrtop (52 kohm), xmcb, xrcb (10 kohm), xscb | VCAS, a diode at 1.4 times M3's current density over about 0.26 V of rppd |
+| Cascode gate | xmnc, xmpcr, xmpcas (25 uA at 0.125 uA/um), xrtop (52 kohm), xmcb, xrcb (10 kohm), xscb | VCAS, a diode near M3's current density over about 0.3 V of rppd |
 
-The whole bias draws 0.57 mA at tt, the reference's 50 uA included (`op` bench, extracted). The pmos mirrors are 1 um long, so that pg, which EN holds at VDD while the core is off, falls fast once EN rises: with 2 um mirrors the worst turn-on was 529 ns, and it is 463 ns now (`enable` bench, slow_cold, 33.93 ohm, extracted). The level shifters' feeds are 2 um long for their match, because it sets VBN through the followers and set most of I1's spread before. I1 spreads by sigma 3.05% of its mean over 30 mismatch samples at fast_wcs_hot_low, against 3.2% before, and the replica of eight fingers is the largest part of it (row `crossing_i1_spread`, extracted).
+The whole bias draws 0.59 mA at tt, the reference's 50 uA included (`op` bench, extracted). The pmos mirrors are 1 um long, so that pg, which EN holds at VDD while the core is off, falls fast once EN rises: with 2 um mirrors the worst turn-on was 529 ns, and it is 463 ns now (`enable` bench, slow_cold, 33.93 ohm, extracted). The level shifters' feeds are 2 um long for their match, because it sets VBN through the followers and set most of I1's spread before. I1 spreads by sigma 3.05% of its mean over 30 mismatch samples at fast_wcs_hot_low, against 3.2% before, and the replica of eight fingers is the largest part of it (row `crossing_i1_spread`, extracted).
 
 Every device that sets a bias is saturated by at least 56 mV at every corner and at both ends of the coil range, the cascode copy and the VCAS feed among them (op bench, rows `headroom_*` and `crossing_*`, extracted). The VCAS feed is the tightest part. VCAS sits within 0.19 V of a 1.14 V supply at ss, so the feed runs deep in weak inversion, where its Vdsat is about 0.13 V at 85 C, and M1 with the coil at 33.93 ohm and the feed share about 115 mV at slow_hot. xrtop adds a current that grows with the room between VCAS and VDD, which raises XP at ff and at 1.26 V, where M1 needs it, more than at ss and 1.14 V, where the feed has none to spare. It makes VCAS follow the supply by about a quarter of the supply's change. Two cases fall short and are listed in signoff/pending: the worst of 30 mismatch samples at slow_hot (36 mV, row `slow_least_mismatch`), and M1 at ss or tt with bcs passives at 1.14 V and 33.93 ohm (35 to 49 mV, `make crossings`), because the rppd under the VCAS diode carries a current that IREF fixes.
 
@@ -101,43 +101,46 @@ The figures below come from `signoff run signoff/lna.toml` on this tree, as `bas
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 20.7 dB | 19.0 dB (fast_cold) | extracted | ac |
-| Gain at 0.7 / 1.8 / 2.7 GHz | | 22.3 / 21.6 / 20.7 dB | 20.0 / 19.6 / 19.0 dB (fast_cold) | extracted | ac |
-| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 2.93 dB | 3.48 dB (fast_hot) | extracted | noise |
-| NF at 0.9 / 1.8 / 2.7 GHz | | 2.76 / 2.67 / 2.93 dB | 3.25 / 3.17 / 3.48 dB (fast_hot) | extracted | noise |
+| Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 20.6 dB | 19.0 dB (fast_cold) | extracted | ac |
+| Gain at 0.7 / 1.8 / 2.7 GHz | | 22.2 / 21.5 / 20.6 dB | 20.0 / 19.6 / 19.0 dB (fast_cold) | extracted | ac |
+| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 2.95 dB | 3.50 dB (fast_hot) | extracted | noise |
+| NF at 0.9 / 1.8 / 2.7 GHz | | 2.77 / 2.68 / 2.95 dB | 3.26 / 3.18 / 3.50 dB (fast_hot) | extracted | noise |
 | Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -10.3 dB | -9.6 dB (fast_cold) | extracted | sparam |
-| Rollett K, least from 10 MHz to 10 GHz | above 1 | 46 | 26 (fast_wcs_hot_low) | extracted | sparam |
+| Rollett K, least from 10 MHz to 10 GHz | above 1 | 45 | 26 (fast_wcs_hot_low) | extracted | sparam |
 | \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.51 | 0.53 (fast_wcs_hot_low) | extracted | sparam |
-| Supply power, typical corner | at most 10 mW | 4.92 mW | | extracted | tran |
-| 1.8 GHz tone gain after EN rises | at least 12 dB | 21.6 dB | 19.6 dB (fast_cold) | extracted | tran |
-| Turn-on, EN to supply within 1%, coil at 33.93 / 0.5 ohm | at most 500 ns | 354 / 260 ns | 437 / 332 ns (slow_cold) | extracted | enable |
-| Gain, 8 mismatch samples at tt | at least 12 dB | | 20.0 dB | extracted | ac |
-| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.12 dB | extracted | noise |
+| Supply power, typical corner | at most 10 mW | 4.41 mW | | extracted | tran |
+| 1.8 GHz tone gain after EN rises | at least 12 dB | 21.5 dB | 19.6 dB (fast_cold) | extracted | tran |
+| Turn-on, EN to supply within 1%, coil at 33.93 / 0.5 ohm | at most 500 ns | 380 / 275 ns | 463 / 347 ns (slow_cold) | extracted | enable |
+| Gain, 8 mismatch samples at tt | at least 12 dB | | 20.2 dB | extracted | ac |
+| NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.03 dB | extracted | noise |
 | S11, 8 mismatch samples at tt | at most -8 dB | | -10.1 dB | extracted | sparam |
-| Rollett K, 8 mismatch samples at tt | above 1 | | 42 | extracted | sparam |
-| I1 against its value at 33.93 ohm, coil at 0.5 ohm | within 10% | +0.15% | +1.01% (slow_hot) | extracted | op |
-| Gain and NF with the coil at 0.5 ohm | at least 12 dB, at most 4.0 dB | 20.8 dB, 2.88 dB | 20.3 dB, 3.42 dB (fast_hot) | extracted | ac, noise |
-| Least Vds - Vdsat of a device that must stay saturated, both coil ends | at least 50 mV | 99 mV | 58 mV (slow_hot, sink under VBP) | extracted | op |
-| M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 100 / 146 mV (fast_wcs_hot_low) | extracted | op |
-| M3 and least Vds - Vdsat at the crossing, 30 mismatch samples, both coil ends | at least 50 mV | | 77 / 77 mV (fast_wcs_hot_low) | extracted | op |
-| Bias loop phase margin / gain margin, both coil ends | at least 45 degrees / 10 dB | 54.7 degrees / 12.7 dB | 48.7 degrees (fast_hot) / 11.1 dB (fast_cold) | extracted | loop |
-| Power-down supply current | at most 5 uA | 0.10 uA | 3.36 uA (fast_hot) | extracted | power_down |
-| Wiring asymmetry of the paired RF nets | at most 3% | 0.19% | | extracted | symmetry |
-| IIP3, two tones near 1.8 GHz | at least -12 dBm | 3.9 dBm | -0.7 dBm (fast_wcs_hot_low) | model | model |
-| Input 1 dB compression point (reported) | | -12.3 dBm | -15.1 dBm (fast_wcs_hot_low) | model | model |
-| Model NF error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.014 dB | 0.016 dB (fast_wcs_hot_low) | model against extracted | model |
+| Rollett K, 8 mismatch samples at tt | above 1 | | 41 | extracted | sparam |
+| I1 against its value at 33.93 ohm, coil at 0.5 ohm | within 10% | +0.40% | +1.07% (slow_hot), -1.02% (fast_cold) | extracted | op |
+| Gain and NF with the coil at 0.5 ohm | at least 12 dB, at most 4.0 dB | 20.8 dB, 2.89 dB | 20.3 dB, 3.43 dB (fast_hot) | extracted | ac, noise |
+| Least Vds - Vdsat of a device that must stay saturated, both coil ends | at least 50 mV | 79 mV | 56 mV (slow_hot, the VCAS feed) | extracted | op |
+| M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 89 / 164 mV (fast_wcs_hot_low) | extracted | op |
+| M3 and least Vds - Vdsat at the crossing, 30 mismatch samples, both coil ends | at least 50 mV | | 109 / 63 mV (fast_wcs_hot_low) | extracted | op |
+| Least Vds - Vdsat at slow_hot, 30 mismatch samples, both coil ends | at least 50 mV | | 36 mV, missed (M1 at 33.93 ohm; the VCAS feed 37 mV) | extracted | op |
+| I1 spread at the crossing, 30 mismatch samples, sigma over mean | at most 3.2% | | 3.05% (0.5 ohm), 2.94% (33.93 ohm) | extracted | op |
+| Bias loop phase margin / gain margin, both coil ends | at least 45 degrees / 10 dB | 54.7 degrees / 13.6 dB | 48.7 degrees / 11.8 dB (fast_cold) | extracted | loop |
+| Bias loop phase margin / gain margin, 8 mismatch samples at tt | at least 45 degrees / 10 dB | | 54.4 degrees / 13.4 dB | extracted | loop |
+| Power-down supply current | at most 5 uA | 0.06 uA | 2.05 uA (fast_hot) | extracted | power_down |
+| Wiring asymmetry of the paired RF nets | at most 3% | 0.21% | | extracted | symmetry |
+| IIP3, two tones near 1.8 GHz | at least -12 dBm | 3.4 dBm | -0.4 dBm (fast_wcs_hot_low) | model | model |
+| Input 1 dB compression point (reported) | | -12.2 dBm | -15.0 dBm (fast_wcs_hot_low) | model | model |
+| Model NF error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.014 dB | 0.015 dB (fast_wcs_hot_low) | model against extracted | model |
 | Model gain error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.001 dB | 0.001 dB (slow_hot) | model against extracted | model |
-| Difference between the two sides' half circuits | at most 0.2 dB | 0.0002 dB | 0.0002 dB (fast_hot) | model | model |
-| Composed dc transfer against the small-signal gain | at most 2 dB | 1.21 dB | 1.89 dB (fast_wcs_hot_low) | model | model |
-| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.19 dB, missed | 0.15 dB (slow_cold) | extracted | bleeder |
-| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 2.96 dB, met | | extracted | noise |
-| Core area (reported) | | 45,993 um2 | | extracted | lvs |
+| Difference between the two sides' half circuits | at most 0.2 dB | 0.0002 dB | 0.0003 dB (fast_hot) | model | model |
+| Composed dc transfer against the small-signal gain | at most 2 dB | 1.21 dB | 1.90 dB (fast_wcs_hot_low) | model | model |
+| NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.20 dB, missed | 0.15 dB (slow_cold) | extracted | bleeder |
+| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 2.97 dB, met | | extracted | noise |
+| Core area (reported) | | 57,019 um2 | | extracted | lvs |
 
-The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.56 mA, I5 = 0.82 mA and IL = 0.74 mA per side, with XP at 0.33 V and the outputs at 0.87 V. Over the corners I1 runs from 1.45 mA (slow_cold) to 1.67 mA (fast_cold) and IL from 0.69 to 0.79 mA, because I5 follows the fast corners too (`op` bench). The tran window holds the supply current within 0.36% of the enabled operating point at every corner (row `tran_settled`).
+The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.55 mA, I5 = 0.80 mA and IL = 0.75 mA per side, with XP at 0.31 V and the outputs at 0.87 V. Over the corners I1 runs from 1.44 mA (slow_cold) to 1.66 mA (fast_cold) and IL from 0.69 to 0.80 mA, because I5 follows the fast corners too (`op` bench). The tran window holds the supply current within 0.42% of the enabled operating point at every corner (row `tran_settled`). The core grew from 45,993 to 57,019 um2 with the new devices of the bias.
 
-`make crossings` runs the op, ac, noise and sparam benches on the extracted core at the crossings of fast transistors with the low supply at 85 C (wcs and bcs passives) and of slow transistors with the high supply at -40 C with bcs passives, with the coil at both ends of its range, recorded in runs/crossings.txt. Every row holds there but the stretch row on the NF over the band, which applies at tt only. The worst NF is 3.50 dB (ff, 1.14 V, 85 C, bcs passives), the least gain 18.9 dB and the worst S11 -9.9 dB (ss, 1.26 V, -40 C), and the least margin of a device that must stay saturated 84 mV (ff, 1.14 V, 85 C, wcs, 0.5 ohm).
+`make crossings` runs the op, ac, noise and sparam benches on the extracted core at seven crossings, with the coil at both ends of its range, recorded in runs/crossings.txt: ff at 1.14 V and 85 C with wcs and with bcs passives, ff at 1.26 V and 85 C with wcs passives, ss at 1.26 V and -40 C with bcs passives, ss at 1.14 V with bcs passives at 85 C and at -40 C, and tt at 1.14 V with bcs passives. The binding rows hold at every crossing: the worst NF is 3.61 dB (ss, 1.14 V, 85 C, bcs), the least gain 18.4 dB (ss, 1.14 V, -40 C, bcs) and the worst S11 -10.0 dB (ss, 1.26 V, -40 C). M1 with the coil at 33.93 ohm falls short at the three crossings of a 1.14 V supply with bcs passives and slow or typical devices, with 35, 38 and 49 mV, which signoff/pending lists (`crossing_slow_bcs`). The stretch row on the NF over the band applies at tt only.
 
-The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (437 ns at slow_cold) and shortest at 0.5 ohm. The tran run is 600 ns long, so a window of at least 180 tone cycles still follows a turn-on at the bound.
+The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (463 ns at slow_cold) and shortest at 0.5 ohm. The tran run is 600 ns long, so a window of at least 180 tone cycles still follows a turn-on at the bound.
 
 The linearity of the extracted core at tt is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 2.2, 0.2 and -0.5 dBm at 0.9, 1.8 and 2.7 GHz, against the model's 3.9 dBm, which is the memoryless limit. A single 1.8 GHz tone is compressed by 1 dB at -12.0 dBm, against the model's -12.3 dBm. The model's IIP3 keeps 11 dB over its row at the worst corner (fast_wcs_hot_low).
 
@@ -212,7 +215,7 @@ The model is memoryless in its large-signal part, so its IIP3 is the low-frequen
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/lna.toml` ends SIGNOFF OPEN, and is therefore not signed off, because one planted fault is a listed miss: the cross-coupling slip against the gain row no longer fails that row, since the gain has grown, and the noise row catches the same slip. The two bleeder benefit rows in signoff/pending are stretch rows, printed as missed, that gate nothing.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/lna.toml` ends SIGNOFF OPEN, and is therefore not signed off, for two listed items. The row `slow_least_mismatch` is missed (36 mV in the worst of 30 samples at slow_hot against 50 mV), and one planted fault is a listed miss: the cross-coupling slip against the gain row no longer fails that row, since the gain has grown, and the noise row catches the same slip. The two bleeder benefit rows in signoff/pending are stretch rows, printed as missed, that gate nothing, and the own item `crossing_slow_bcs` records M1's shortfall at the crossings with bcs passives, which no sign-off row runs.
 
 | Command | What it does |
 |---|---|
