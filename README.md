@@ -91,7 +91,7 @@ The `symmetry` bench reads the wiring capacitors of the extracted netlist and pr
 
 ![drawn core](doc/lna_core_layout.png)
 
-The core is handed over with a LEF abstract, which layout/abstract.py writes from the GDS with KLayout (`make lef`, build/lef/lna_core.lef, not committed): a CLASS BLOCK outline of 367.83 by 125.04 um with its origin on the axis of symmetry, each of the ten ports as a pin on its labelled metal4 track, and every other shape of Metal1 to Metal5 and TopMetal1 as obstruction. blp and bln are inputs in the abstract, joined to inn and inp by the top level. `signoff run signoff/lna_core.toml` judges it with its `lef` check.
+The core is handed over with a LEF abstract, which layout/abstract.py writes from the GDS with KLayout (`make lef`, build/lef/lna_core.lef, not committed): a CLASS BLOCK outline of 449.18 by 126.94 um with its origin on the axis of symmetry, each of the ten ports as a pin on its labelled metal4 track, and every other shape of Metal1 to Metal5 and TopMetal1 as obstruction. blp and bln are inputs in the abstract, joined to inn and inp by the top level. `signoff run signoff/lna_core.toml` judges it with its `lef` check.
 
 `signoff run signoff/lna_core.toml` checks the core alone: zero errors in the kit's KLayout DRC deck, an LVS match, the LEF abstract, capacitance-only extraction, and the gain at 1.8 GHz with the off-core chokes (benches/core_gain.sp). Its planted layout slip (tests/faults/cross_cap_own_input_layout.patch) ties one cross-coupling cap to its own input, and LVS catches it.
 
