@@ -142,7 +142,7 @@ The supply power includes the 50 uA reference. The operating point at tt is I1 =
 
 The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (463 ns at slow_cold) and shortest at 0.5 ohm. The tran run is 600 ns long, so a window of at least 180 tone cycles still follows a turn-on at the bound.
 
-The linearity of the extracted core at tt is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 2.2, 0.2 and -0.5 dBm at 0.9, 1.8 and 2.7 GHz, against the model's 3.9 dBm, which is the memoryless limit. A single 1.8 GHz tone is compressed by 1 dB at -12.0 dBm, against the model's -12.3 dBm. The model's IIP3 keeps 11 dB over its row at the worst corner (fast_wcs_hot_low).
+The linearity of the extracted core at tt is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 2.0, 0.0 and -0.6 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.4 dBm, which is the memoryless limit. A single 1.8 GHz tone is compressed by 1 dB at -12.0 dBm available at the pins, where the differential output is -0.4 dBV peak (0.96 V), against the model's -12.2 dBm. The model's IIP3 keeps 11.6 dB over its row at the worst corner (fast_wcs_hot_low).
 
 Open items, unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
 
@@ -211,7 +211,7 @@ The model bench prints the figures below, and writes model_nf.dat (model and tra
 
 The half circuit stands for the amplifier only while both sides are equal, which the row model_symmetry checks. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small in the schematic, which the layout follows, and that row catches it.
 
-The model is memoryless in its large-signal part, so its IIP3 is the low-frequency limit. The transistor two-tone runs of `make twotone` (runs/twotone.txt, extracted, tt) give 2.2, 0.2 and -0.5 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.9 dBm, which stands 3.7 dB above the transistors at 1.8 GHz. The design review (doc/design_review.rst, section "System model") gives the figures.
+The model is memoryless in its large-signal part, so its IIP3 is the low-frequency limit. The transistor two-tone runs of `make twotone` (runs/twotone.txt, extracted, tt) give 2.0, 0.0 and -0.6 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.4 dBm, which stands 3.3 dB above the transistors at 1.8 GHz. The design review (doc/design_review.rst, section "System model") gives the figures.
 
 ## Use
 
