@@ -32,8 +32,8 @@ renable enable en 1k
 * extracted core renumbers its devices, so they can't be read there. the
 * core's terminal voltages are copied onto the probes after the first op.
 * the probes draw no mismatch of their own (mm_ok=0), so in a mismatch sample
-* vds is exact and vdsat is that of the nominal device, off by about the
-* device's own threshold draw (1 mV for m1, 1.7 mV for m3, 0.9 mV for m5)
+* vds is exact, and vdsat and ids are those of the nominal device, vdsat off by
+* about the device's own threshold draw (1 mV for m1, 1.7 mV for m3, 0.9 mV for m5)
 
 vm1_d m1_d 0 0
 vm1_g m1_g 0 0
