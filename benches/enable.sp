@@ -12,7 +12,7 @@ twincross-lna enable edge
 vvdd vdd 0 {vdd}
 vsource source 0 dc 0
 rsource source src 50 temp=-10.15
-xbalun src inp inn balun block=100p
+xbalun src inp inn balun
 xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate
 xmixern outn 0 mixer_gate

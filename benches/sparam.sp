@@ -12,14 +12,16 @@ xreference iref vdd reference
 venable enable 0 {vdd}
 renable enable en 1k
 
-* four 50 ohm ports, each behind 1 uF so that it leaves the bias alone
+* four 50 ohm ports. the input ports sit behind the stated coupling, so the
+* s-parameters are the ones the source sees; the output ports behind 1 uF, so
+* that they leave the bias alone
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 vport3 port3 0 dc 0 ac 1 portnum 3 z0 50
 vport4 port4 0 dc 0 ac 1 portnum 4 z0 50
-cport1 port1 inp 1u
+cport1 port1 inp 100p
 cport2 port2 outp 1u
-cport3 port3 inn 1u
+cport3 port3 inn 100p
 cport4 port4 outn 1u
 xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate

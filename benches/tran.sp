@@ -11,9 +11,7 @@ twincross-lna enable and 1.8 GHz tone
 vvdd vdd 0 {vdd}
 vsource source 0 dc 0 sin(0 6.325m 1.8g 20n)
 rsource source src 50 temp=-10.15
-* 100 pF blocking caps charge to the pins' dc level within the turn-on,
-* where 1 uF would take 20 us; at 1.8 GHz they are 0.9 ohm against 50 ohm
-xbalun src inp inn balun block=100p
+xbalun src inp inn balun
 xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate
 xmixern outn 0 mixer_gate

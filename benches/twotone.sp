@@ -15,12 +15,8 @@ vvdd vdd 0 {vdd}
 vlower source tones 0 sin(0 {sqrt(8 * 50 * 1m * pwr(10, (tone_dbm + 0.5) / 10))} {center - 2.5meg})
 vupper tones 0 0 sin(0 {sqrt(8 * 50 * 1m * pwr(10, (tone_dbm + 0.5) / 10))} {center + 2.5meg})
 rsource source src 50 temp=-10.15
-* the run starts from the operating point. the ideal balun shorts the common
-* mode through the blocking caps, which hold the pins at the 5 MHz spacing.
-* 10 nF is 3.2 ohm there, a tenth of the choke's series resistance, and is
-* used because ngspice stops with 1 uF ("timestep too small" at the balun).
-* 100 pF raises the IM3 lines by about 6 dB
-xbalun src inp inn balun block=10n
+* the run starts from the operating point, with the stated coupling
+xbalun src inp inn balun
 xdut inp inn outp outn iref en vdd 0 lna
 xmixerp outp 0 mixer_gate
 xmixern outn 0 mixer_gate
@@ -36,8 +32,7 @@ renable enable en 1k
 set wr_singlescale
 set wr_vecnames
 
-* 300 ns to settle, then two periods of the 5 MHz spacing. the pins' common
-* mode settles through 10 nF and the choke's 34 ohm in about 0.3 us
+* 300 ns to settle, then two periods of the 5 MHz spacing
 tran 4p 700n 0 4p
 wrdata twotone.dat v(outp) v(outn) v(inp) v(inn) v(source)
 .endc
