@@ -4,8 +4,8 @@ import numpy as np
 
 from measure import band
 from measure.benches import differential_gain, pin_noise_figure
-from measure.constants import BAND_CENTER, BAND_START, BAND_STOP
-from model import blocks, distortion, lna, simulate
+from measure.constants import BAND_CENTER, BAND_START, BAND_STOP, NOISE_BAND_START
+from model import blocks, distortion, intermodulation, lna, simulate
 from model.errors import ModelError
 
 
@@ -64,7 +64,10 @@ def main():
         comments="",
     )
 
-    iip3, iip3_spread = distortion.iip3_dbm(emf, output, offset)
+    memoryless, memoryless_spread = distortion.iip3_dbm(emf, output, offset)
+    with_memory, _, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
+                                                 simulate.ROOT / "circuits" / "lna.spice")
+    iip3 = {centre: intermodulation.judged(by_degree) for centre, by_degree in with_memory}
     first, _ = distortion.taylor(emf, output, offset)
 
     # the half circuit from the n side's blocks, which a symmetric core makes equal
@@ -74,8 +77,13 @@ def main():
                 abs(model.gain_db - other.gain_db)[band_points].max())
 
     figures = {
-        "iip3_dbm": iip3,
-        "iip3_fit_spread_db": iip3_spread,
+        "iip3_dbm": iip3[BAND_CENTER][0],
+        "iip3_bound": float(iip3[BAND_CENTER][1]),
+        "iip3_fit_spread_db": iip3[BAND_CENTER][2],
+        "iip3_0g9_dbm": iip3[NOISE_BAND_START][0],
+        "iip3_2g7_dbm": iip3[BAND_STOP][0],
+        "iip3_memoryless_dbm": memoryless,
+        "iip3_memoryless_spread_db": memoryless_spread,
         "p1db_dbm": distortion.p1db_dbm(emf, output, offset),
         "nf_error_db": abs(error[band_points]).max(),
         "gain_error_db": abs((model.gain_db - transistor_gain)[band_points]).max(),

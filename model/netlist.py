@@ -225,3 +225,18 @@ def write_blocks(cells, top):
                  f".ends {block.name}", ""]
     probe_lines, fingers = probes(cut)
     return "\n".join(text), probe_lines, fingers, top_text, sign
+
+
+def find_devices(body, drain, gate, source):
+    """Model and size of every device (each finger, once extracted) with this
+    gate whose channel joins the drain and source nets, either way round."""
+    found = []
+    for line in body:
+        element, nodes, model, parameters = split(line)
+        if len(nodes) != 4 or "mos" not in model.lower():
+            continue
+        if nodes[1] == gate and {nodes[0], nodes[2]} == {drain, source}:
+            size = dict(parameter.split("=", 1) for parameter in parameters)
+            kept = [f"{key}={size[key]}" for key in ["w", "l", "ng", "pre_layout"] if key in size]
+            found.append((model, " ".join(kept)))
+    return found

@@ -62,19 +62,19 @@ def run(directory, deck):
     run_written(directory, deck)
 
 
-def run_written(directory, deck):
+def run_written(directory, deck, minutes=SIMULATION_MINUTES):
     """Run a deck already written into the run folder."""
     directory = Path(directory)
     log = directory / f"{deck}.log"
     try:
         result = subprocess.run(
             ["ngspice", "-b", f"{deck}.sp"], cwd=directory, capture_output=True, text=True,
-            timeout=SIMULATION_MINUTES * 60,
+            timeout=minutes * 60,
         )
     except FileNotFoundError:
         raise ModelError("ngspice not found") from None
     except subprocess.TimeoutExpired:
-        raise ModelError(f"{deck}: ngspice ran past {SIMULATION_MINUTES} minutes") from None
+        raise ModelError(f"{deck}: ngspice ran past {minutes} minutes") from None
     log.write_text(result.stdout + result.stderr)
 
     errors = [

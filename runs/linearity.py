@@ -15,16 +15,20 @@ from measure.linearity import compression_point  # noqa: E402
 from measure.readers import read_sim_figures  # noqa: E402
 
 CORNER = "tt"
+# the typical corner, the corner of the lowest IIP3, and the one where M1's
+# third order nearly cancels
+TWOTONE_CORNERS = ["tt", "fast_wcs_hot_low", "fast_cold"]
 LEVELS = [-35 + 2.5 * step for step in range(15)]
 MODEL = ["signoff", "sim", "signoff/lna.toml", "model", "--corner", CORNER, "--samples", "0"]
-# the record is at the band centre; the band's edges show how the
-# distortion grows with frequency, which the memoryless model leaves out
+TWOTONE_MODEL = ["signoff", "sim", "signoff/lna.toml", "model", "--corner", ",".join(TWOTONE_CORNERS),
+                 "--samples", "0", "-j", "3", "--out", "build/twotone_model"]
 CENTRES = [0.9e9, BAND_CENTER, 2.7e9]
+MODEL_CENTRES = {0.9e9: "iip3_0g9_dbm", BAND_CENTER: "iip3_dbm", 2.7e9: "iip3_2g7_dbm"}
 TWOTONE = [
     "signoff", "sim", "runs/twotone.toml", "twotone",
-    "--corner", CORNER, "--samples", "0",
+    "--corner", ",".join(TWOTONE_CORNERS), "--samples", "0",
     "--at", "center=" + ",".join(f"{centre:.1f}" for centre in CENTRES),
-    "-j", "3", "--out", "build/twotone",
+    "-j", "5", "--out", "build/twotone",
 ]
 COMPRESSION = [
     "signoff", "sim", "runs/compression.toml", "compression",
@@ -124,31 +128,48 @@ def read_lines(path):
     return lines
 
 
+def twotone_models(log):
+    """The model's figures at each two-tone corner, or the reason they are missing."""
+    run = simulate(TWOTONE_MODEL, log)
+    try:
+        found = bench_figures(run.stdout, "model")
+    except MeasureError as error:
+        return None, str(error)
+    names = {"iip3_bound", "iip3_memoryless_dbm", "p1db_dbm", *MODEL_CENTRES.values()}
+    if run.returncode == 0 and all(names <= set(found.get(corner, {})) for corner in TWOTONE_CORNERS):
+        return found, None
+    output = (run.stdout + run.stderr).strip().splitlines()
+    return None, output[-1] if output else f"exit status {run.returncode}"
+
+
 def twotone():
-    places = [f"{CORNER} center={centre:.1f}" for centre in CENTRES]
+    places = {(corner, centre): f"{corner} center={centre:.1f}"
+              for corner in TWOTONE_CORNERS for centre in CENTRES}
     found = transistor_figures(
-        TWOTONE, "build/twotone.log", "twotone", places,
+        TWOTONE, "build/twotone.log", "twotone", list(places.values()),
         ["input_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "iip3_dbm", "gain_db", "fund_drift_db"],
     )
-    figures = found[f"{CORNER} center={BAND_CENTER:.1f}"]
+    figures = found[places[(CORNER, BAND_CENTER)]]
     lines = read_lines(LINES_FILE)
     write_plot_lines(lines)
-    model, reason = model_figures("build/twotone_model.log")
+    models, reason = twotone_models("build/twotone_model.log")
 
     lower, upper = BAND_CENTER - TWO_TONE_SPACING / 2, BAND_CENTER + TWO_TONE_SPACING / 2
     spacing = TWO_TONE_SPACING / 1e6
     text = [
         header("twotone", TWOTONE),
         "",
-        f"Two tones at {lower / 1e6:.1f} and {upper / 1e6:.1f} MHz, each "
-        f"{figures['input_dbm']:.1f} dBm available at the pins from 100 ohm with the pad's loss "
-        f"de-embedded, at {CORNER} (1.20 V, 27 C), with 10 nF blocking caps (see benches/twotone.sp). "
-        f"The run starts from the enabled operating point, "
-        f"and the lines of the differential output are fitted over its last "
-        f"{TWO_TONE_PERIODS / spacing * 1e3:.0f} ns, {TWO_TONE_PERIODS} periods of the {spacing:g} MHz "
-        f"spacing. Across those periods the tones' levels move by "
-        f"{figures['fund_drift_db']:.1e} dB. The gain from the pins is {figures['gain_db']:.2f} dB. "
-        f"The fitted lines are written to {LINES_FILE}.",
+        f"Two tones {spacing:g} MHz apart, each {figures['input_dbm']:.1f} dBm available at the pins "
+        "from 100 ohm with the pad's loss de-embedded, through the stated coupling of 100 pF a pin "
+        "behind a balun whose centre tap is at ground (see benches/twotone.sp). Each run starts from "
+        "the enabled operating point, and the lines of the differential output are fitted over its "
+        f"last {TWO_TONE_PERIODS / spacing * 1e3:.0f} ns, {TWO_TONE_PERIODS} periods of the spacing. "
+        f"At {CORNER} and {BAND_CENTER / 1e9:.1f} GHz the tones' levels move by "
+        f"{figures['fund_drift_db']:.1e} dB across those periods and the gain from the pins is "
+        f"{figures['gain_db']:.2f} dB. The model's figures come from `{' '.join(TWOTONE_MODEL)}`.",
+        "",
+        f"Lines at {CORNER}, tones at {lower / 1e6:.1f} and {upper / 1e6:.1f} MHz "
+        f"(written to {LINES_FILE}):",
         "",
         "| Line | Frequency, MHz | Level, dBV peak |",
         "|---|---:|---:|",
@@ -158,34 +179,35 @@ def twotone():
         text.append(f"| {label} | {frequency / 1e6:.1f} | {level:.2f} |")
     text += [
         "",
-        "| Figure | Transistors | Model |",
-        "|---|---:|---:|",
-        f"| IIP3, lower side | {figures['iip3_lower_dbm']:.2f} dBm | |",
-        f"| IIP3, upper side | {figures['iip3_upper_dbm']:.2f} dBm | |",
-        f"| IIP3, worse side | {figures['iip3_dbm']:.2f} dBm | {model_cell(model, 'iip3_dbm')} |",
-        f"| Input 1 dB compression point | in runs/compression.txt | {model_cell(model, 'p1db_dbm')} |",
+        "IIP3 of the worse side, in dBm. The model's figure is that of the nonlinear currents with "
+        "memory; a figure marked (bound) is the lower of two fits that disagree by more than 1 dB. "
+        "The memoryless figure composes the blocks' dc transfers and is the same at every frequency.",
         "",
-        "The same two tones, centred on each edge of the band and on its centre:",
-        "",
-        "| Centre, GHz | Gain from the pins, dB | IIP3 lower side, dBm | IIP3 upper side, dBm |",
-        "|---:|---:|---:|---:|",
+        "| Corner | Centre, GHz | Transistors | Model | Model less transistors, dB | Memoryless model |",
+        "|---|---:|---:|---:|---:|---:|",
     ]
-    for centre, place in zip(CENTRES, places):
+    for (corner, centre), place in places.items():
         row = found[place]
-        text.append(f"| {centre / 1e9:.1f} | {row['gain_db']:.2f} | {row['iip3_lower_dbm']:.2f} "
-                    f"| {row['iip3_upper_dbm']:.2f} |")
-    if model:
-        edges = [min(found[place]["iip3_lower_dbm"], found[place]["iip3_upper_dbm"]) for place in places]
-        text += [
-            "",
-            f"The model composes dc transfers, so its IIP3 of {model['iip3_dbm']:.1f} dBm is that of a "
-            f"memoryless circuit and the same at every frequency. The transistors' IIP3 falls from "
-            f"{edges[0]:.1f} dBm at {CENTRES[0] / 1e9:.1f} GHz to {edges[-1]:.1f} dBm at "
-            f"{CENTRES[-1] / 1e9:.1f} GHz, so the distortion that the model leaves out grows with "
-            f"frequency, and the model reads {model['iip3_dbm'] - figures['iip3_dbm']:.1f} dB high at "
-            f"{BAND_CENTER / 1e9:.1f} GHz. It is recorded and not corrected.",
-        ]
-    text += model_note(reason)
+        if models:
+            model = models[corner]
+            value = model[MODEL_CENTRES[centre]]
+            bound = " (bound)" if centre == BAND_CENTER and model["iip3_bound"] else ""
+            cells = (f"{value:.2f}{bound}", f"{value - row['iip3_dbm']:+.2f}",
+                     f"{model['iip3_memoryless_dbm']:.2f}")
+        else:
+            cells = ("not available",) * 3
+        text.append(f"| {corner} | {centre / 1e9:.1f} | {row['iip3_dbm']:.2f} | " + " | ".join(cells) + " |")
+    text += [
+        "",
+        "| Figure at tt | Transistors | Model |",
+        "|---|---:|---:|",
+        f"| IIP3, lower side, {BAND_CENTER / 1e9:.1f} GHz | {figures['iip3_lower_dbm']:.2f} dBm | |",
+        f"| IIP3, upper side, {BAND_CENTER / 1e9:.1f} GHz | {figures['iip3_upper_dbm']:.2f} dBm | |",
+        f"| Input 1 dB compression point | in runs/compression.txt | "
+        f"{model_cell(models[CORNER] if models else None, 'p1db_dbm')} |",
+    ]
+    if reason is not None:
+        text += ["", f"The model's figures are missing because `{' '.join(TWOTONE_MODEL)}` failed: {reason}"]
     return text, reason
 
 
@@ -217,7 +239,8 @@ def compression():
         header("compression", COMPRESSION),
         "",
         f"A {TONE / 1e9:.1f} GHz tone at {CORNER} (1.20 V, 27 C), stepped in the power available at "
-        "the pins from 100 ohm with the pad's loss de-embedded. Each step starts from the enabled "
+        "the pins from 100 ohm with the pad's loss de-embedded, through the stated coupling of 100 pF "
+        "a pin. Each step starts from the enabled "
         f"operating point and fits the last {COMPRESSION_CYCLES} cycles of the differential output. "
         "The gain is taken from the available input power to the output amplitude, so that a change "
         "of the input match counts as compression, and is given against the lowest step. The voltage "
@@ -239,14 +262,14 @@ def compression():
         f"| Input 1 dB compression point | {p1db:.2f} dBm | {model_cell(model, 'p1db_dbm')} |",
         f"| Output at that point, differential | {output_p1db:.2f} dBV peak | |",
         f"| Input 1 dB compression point of the voltage gain at the pins | {pins_p1db:.2f} dBm | |",
-        f"| IIP3, worse side | in runs/twotone.txt | {model_cell(model, 'iip3_dbm')} |",
+        f"| IIP3 at {BAND_CENTER / 1e9:.1f} GHz, worse side | in runs/twotone.txt | {model_cell(model, 'iip3_dbm')} |",
     ]
     text += model_note(reason)
     return text, reason
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Linearity records of the extracted core at tt.")
+    parser = argparse.ArgumentParser(description="Linearity records of the extracted core.")
     parser.add_argument("record", choices=["twotone", "compression"])
     record = parser.parse_args().record
 
