@@ -40,7 +40,7 @@ signoff: lef
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test signoff touchstone
 
 # a missed row makes signoff exit 1; the crossings are recorded, misses too
 crossings: layout
