@@ -32,8 +32,9 @@ renable enable en 1k
 * extracted core renumbers its devices, so they can't be read there. the
 * core's terminal voltages are copied onto the probes after the first op.
 * the probes draw no mismatch of their own (mm_ok=0), so in a mismatch sample
-* vds is exact, and vdsat and ids are those of the nominal device, vdsat off by
-* about the device's own threshold draw (1 mV for m1, 1.7 mV for m3, 0.9 mV for m5)
+* vds is exact, but vdsat and ids are those of the nominal device. vdsat is then
+* off by up to about the device's own threshold draw, which the bounded margins
+* in the control block allow for
 
 vm1_d m1_d 0 0
 vm1_g m1_g 0 0
@@ -283,16 +284,6 @@ let margin_m4_mv = 1000 * (@n.xprobe_m4.nsg13_lv_nmos[vds] - @n.xprobe_m4.nsg13_
 let margin_m5_mv = 1000 * (abs(@n.xprobe_m5.nsg13_lv_pmos[vds]) - abs(@n.xprobe_m5.nsg13_lv_pmos[vdss]))
 let margin_m6_mv = 1000 * (abs(@n.xprobe_m6.nsg13_lv_pmos[vds]) - abs(@n.xprobe_m6.nsg13_lv_pmos[vdss]))
 
-* each signal-path figure is the lesser side's
-if margin_m2_mv < margin_m1_mv
-  let margin_m1_mv = margin_m2_mv
-end
-if margin_m4_mv < margin_m3_mv
-  let margin_m3_mv = margin_m4_mv
-end
-if margin_m6_mv < margin_m5_mv
-  let margin_m5_mv = margin_m6_mv
-end
 let margin_replica_mv = 1000 * (@n.xprobe_replica.nsg13_lv_nmos[vds] - @n.xprobe_replica.nsg13_lv_nmos[vdss])
 let margin_cascode_copy_mv = 1000 * (@n.xprobe_cascode_copy.nsg13_lv_nmos[vds] - @n.xprobe_cascode_copy.nsg13_lv_nmos[vdss])
 let margin_m5_replica_mv = 1000 * (abs(@n.xprobe_m5_replica.nsg13_lv_pmos[vds]) - abs(@n.xprobe_m5_replica.nsg13_lv_pmos[vdss]))
@@ -314,6 +305,86 @@ let margin_shift_sink_mv = 1000 * (@n.xprobe_shift_sink.nsg13_lv_nmos[vds] - @n.
 let margin_cascode_reference_mv = 1000 * (@n.xprobe_cascode_reference.nsg13_lv_nmos[vds] - @n.xprobe_cascode_reference.nsg13_lv_nmos[vdss])
 let margin_reference_mirror_mv = 1000 * (@n.xprobe_reference_mirror.nsg13_lv_nmos[vds] - @n.xprobe_reference_mirror.nsg13_lv_nmos[vdss])
 
+* probe bounds
+* a probe reads the nominal device's vdsat, which a threshold shift moves by
+* less than the shift. each bound is 4 sigma of the device's own threshold
+* draw, 4 a / sqrt(w l) with a = 3.9 mV um (nmos) and 2.2 mV um (pmos) from the
+* kit's lv mos mismatch model (sg13g2_lv_nmos_delvto_mm, sg13g2_lv_pmos_delvto_mm).
+* it is a 4-sigma allowance, the same in every sample, and not the threshold
+* draw of the sample being run
+let bound_m1_mv = 4.16
+let bound_m2_mv = 4.16
+let bound_m3_mv = 6.68
+let bound_m4_mv = 6.68
+let bound_m5_mv = 3.52
+let bound_m6_mv = 3.52
+let bound_replica_mv = 10.20
+let bound_cascode_copy_mv = 10.20
+let bound_m5_replica_mv = 14.09
+let bound_replica_feed_mv = 0.84
+let bound_m5_replica_sink_mv = 1.80
+let bound_tail_a_mv = 2.85
+let bound_tail_b_mv = 2.47
+let bound_pair_a1_mv = 1.74
+let bound_pair_a2_mv = 1.74
+let bound_pair_b1_mv = 1.74
+let bound_pair_b2_mv = 1.74
+let bound_output_stage_mv = 0.92
+let bound_output_sink_mv = 2.47
+let bound_cascode_feed_mv = 0.88
+let bound_shift_sink_mv = 4.03
+let bound_shifter_feed_mv = 1.56
+let bound_tail_feed_mv = 2.78
+let bound_cascode_reference_mv = 5.52
+let bound_reference_mirror_mv = 2.76
+
+* margins less the probe bounds
+let margin_m1_bounded_mv = margin_m1_mv - bound_m1_mv
+let margin_m2_bounded_mv = margin_m2_mv - bound_m2_mv
+let margin_m3_bounded_mv = margin_m3_mv - bound_m3_mv
+let margin_m4_bounded_mv = margin_m4_mv - bound_m4_mv
+let margin_m5_bounded_mv = margin_m5_mv - bound_m5_mv
+let margin_m6_bounded_mv = margin_m6_mv - bound_m6_mv
+let margin_replica_bounded_mv = margin_replica_mv - bound_replica_mv
+let margin_cascode_copy_bounded_mv = margin_cascode_copy_mv - bound_cascode_copy_mv
+let margin_m5_replica_bounded_mv = margin_m5_replica_mv - bound_m5_replica_mv
+let margin_replica_feed_bounded_mv = margin_replica_feed_mv - bound_replica_feed_mv
+let margin_m5_replica_sink_bounded_mv = margin_m5_replica_sink_mv - bound_m5_replica_sink_mv
+let margin_tail_a_bounded_mv = margin_tail_a_mv - bound_tail_a_mv
+let margin_tail_b_bounded_mv = margin_tail_b_mv - bound_tail_b_mv
+let margin_pair_a1_bounded_mv = margin_pair_a1_mv - bound_pair_a1_mv
+let margin_pair_a2_bounded_mv = margin_pair_a2_mv - bound_pair_a2_mv
+let margin_pair_b1_bounded_mv = margin_pair_b1_mv - bound_pair_b1_mv
+let margin_pair_b2_bounded_mv = margin_pair_b2_mv - bound_pair_b2_mv
+let margin_output_stage_bounded_mv = margin_output_stage_mv - bound_output_stage_mv
+let margin_output_sink_bounded_mv = margin_output_sink_mv - bound_output_sink_mv
+let margin_cascode_feed_bounded_mv = margin_cascode_feed_mv - bound_cascode_feed_mv
+let margin_shift_sink_bounded_mv = margin_shift_sink_mv - bound_shift_sink_mv
+let margin_shifter_feed_bounded_mv = margin_shifter_feed_mv - bound_shifter_feed_mv
+let margin_tail_feed_bounded_mv = margin_tail_feed_mv - bound_tail_feed_mv
+let margin_cascode_reference_bounded_mv = margin_cascode_reference_mv - bound_cascode_reference_mv
+let margin_reference_mirror_bounded_mv = margin_reference_mirror_mv - bound_reference_mirror_mv
+
+* each signal-path figure is the lesser side's
+if margin_m2_mv < margin_m1_mv
+  let margin_m1_mv = margin_m2_mv
+end
+if margin_m4_mv < margin_m3_mv
+  let margin_m3_mv = margin_m4_mv
+end
+if margin_m6_mv < margin_m5_mv
+  let margin_m5_mv = margin_m6_mv
+end
+if margin_m2_bounded_mv < margin_m1_bounded_mv
+  let margin_m1_bounded_mv = margin_m2_bounded_mv
+end
+if margin_m4_bounded_mv < margin_m3_bounded_mv
+  let margin_m3_bounded_mv = margin_m4_bounded_mv
+end
+if margin_m6_bounded_mv < margin_m5_bounded_mv
+  let margin_m5_bounded_mv = margin_m6_bounded_mv
+end
+
 * the least of the bias amplifier's four input devices
 let margin_amplifier_pairs_mv = margin_pair_a1_mv
 if margin_pair_a2_mv < margin_amplifier_pairs_mv
@@ -324,6 +395,16 @@ if margin_pair_b1_mv < margin_amplifier_pairs_mv
 end
 if margin_pair_b2_mv < margin_amplifier_pairs_mv
   let margin_amplifier_pairs_mv = margin_pair_b2_mv
+end
+let margin_amplifier_pairs_bounded_mv = margin_pair_a1_bounded_mv
+if margin_pair_a2_bounded_mv < margin_amplifier_pairs_bounded_mv
+  let margin_amplifier_pairs_bounded_mv = margin_pair_a2_bounded_mv
+end
+if margin_pair_b1_bounded_mv < margin_amplifier_pairs_bounded_mv
+  let margin_amplifier_pairs_bounded_mv = margin_pair_b1_bounded_mv
+end
+if margin_pair_b2_bounded_mv < margin_amplifier_pairs_bounded_mv
+  let margin_amplifier_pairs_bounded_mv = margin_pair_b2_bounded_mv
 end
 
 
@@ -383,7 +464,65 @@ end
 if margin_cascode_reference_mv < margin_least_mv
   let margin_least_mv = margin_cascode_reference_mv
 end
+
+* the least bounded margin over the same devices
+let margin_least_bounded_mv = margin_m1_bounded_mv
+if margin_m3_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_m3_bounded_mv
+end
+if margin_m5_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_m5_bounded_mv
+end
+if margin_replica_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_replica_bounded_mv
+end
+if margin_m5_replica_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_m5_replica_bounded_mv
+end
+if margin_replica_feed_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_replica_feed_bounded_mv
+end
+if margin_m5_replica_sink_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_m5_replica_sink_bounded_mv
+end
+if margin_tail_a_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_tail_a_bounded_mv
+end
+if margin_tail_b_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_tail_b_bounded_mv
+end
+if margin_output_stage_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_output_stage_bounded_mv
+end
+if margin_output_sink_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_output_sink_bounded_mv
+end
+if margin_amplifier_pairs_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_amplifier_pairs_bounded_mv
+end
+if margin_shifter_feed_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_shifter_feed_bounded_mv
+end
+if margin_tail_feed_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_tail_feed_bounded_mv
+end
+if margin_reference_mirror_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_reference_mirror_bounded_mv
+end
+if margin_cascode_copy_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_cascode_copy_bounded_mv
+end
+if margin_cascode_feed_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_cascode_feed_bounded_mv
+end
+if margin_shift_sink_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_shift_sink_bounded_mv
+end
+if margin_cascode_reference_bounded_mv < margin_least_bounded_mv
+  let margin_least_bounded_mv = margin_cascode_reference_bounded_mv
+end
 print margin_m1_mv margin_m3_mv margin_m5_mv margin_replica_mv margin_cascode_copy_mv margin_m5_replica_mv margin_replica_feed_mv margin_m5_replica_sink_mv margin_tail_a_mv margin_tail_b_mv margin_output_stage_mv margin_output_sink_mv margin_amplifier_pairs_mv margin_shifter_feed_mv margin_tail_feed_mv margin_reference_mirror_mv margin_cascode_feed_mv margin_shift_sink_mv margin_cascode_reference_mv margin_least_mv
+print margin_m1_bounded_mv margin_m3_bounded_mv margin_m5_bounded_mv margin_replica_bounded_mv margin_cascode_copy_bounded_mv margin_m5_replica_bounded_mv margin_replica_feed_bounded_mv margin_m5_replica_sink_bounded_mv margin_tail_a_bounded_mv margin_tail_b_bounded_mv margin_output_stage_bounded_mv margin_output_sink_bounded_mv margin_amplifier_pairs_bounded_mv margin_shifter_feed_bounded_mv margin_tail_feed_bounded_mv margin_reference_mirror_bounded_mv margin_cascode_feed_bounded_mv margin_shift_sink_bounded_mv margin_cascode_reference_bounded_mv margin_least_bounded_mv
 
 let xp_v = v(xcore.xp)
 let vcas_v = v(xcore.vcas)
