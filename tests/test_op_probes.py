@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -34,6 +35,9 @@ PROBED = {
     "shift_sink": ("lna_bias", "xmshift"),
 }
 SIZES = ("w", "l", "ng")
+
+# threshold mismatch coefficients in mV um, from the kit's lv mos mismatch model
+THRESHOLD_MISMATCH = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
 
 
 def logical_lines(path):
@@ -76,6 +80,14 @@ def read_netlist(paths):
             elif keyword == "alter" and fields[2] == "dc":
                 sources[fields[1]] = (sources[fields[1]][0], " ".join(fields[4:]))
     return subcircuits, top, sources
+
+
+def microns(value):
+    return float(value[:-1]) * {"u": 1.0, "n": 1e-3}[value[-1]]
+
+
+def control_lines():
+    return logical_lines(ROOT / "benches" / "op.sp")
 
 
 def bench_net(subcircuits, bench_top, device_block, local):
@@ -134,3 +146,44 @@ def test_every_probe_is_listed(netlists):
     _, bench_top, _ = netlists
     probes = {name[len("xprobe_"):] for name in bench_top if name.startswith("xprobe_")}
     assert probes == set(PROBED)
+
+
+@pytest.fixture(scope="module")
+def bounds():
+    found = {}
+    for line in control_lines():
+        match = re.fullmatch(r"let bound_(\w+)_mv = (\S+)", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def test_every_probe_has_a_bound(bounds):
+    assert set(bounds) == set(PROBED)
+
+
+@pytest.mark.parametrize("probe", sorted(PROBED))
+def test_probe_bound_is_four_sigma_of_its_threshold_draw(netlists, bounds, probe):
+    _, bench_top, _ = netlists
+    _, model, parameters = bench_top[f"xprobe_{probe}"]
+    area = microns(parameters["w"]) * microns(parameters["l"]) * float(parameters.get("m", "1"))
+    sigma = THRESHOLD_MISMATCH[model] / math.sqrt(area)
+    assert bounds[probe] == pytest.approx(4 * sigma, abs=0.005)
+
+
+@pytest.mark.parametrize("probe", sorted(PROBED))
+def test_bounded_margin_takes_its_own_bound(probe):
+    assert f"let margin_{probe}_bounded_mv = margin_{probe}_mv - bound_{probe}_mv" in control_lines()
+
+
+def test_least_bounded_margin_covers_the_least_margins_devices():
+    lines = control_lines()
+
+    def covered(least):
+        first = next(line for line in lines if line.startswith(f"let {least} = "))
+        groups = [first.split(" = ")[1]]
+        groups += [match[1] for line in lines if (match := re.fullmatch(rf"if (\w+) < {least}", line))]
+        return groups
+
+    plain = covered("margin_least_mv")
+    assert covered("margin_least_bounded_mv") == [name[:-len("_mv")] + "_bounded_mv" for name in plain]
