@@ -28,7 +28,7 @@ TWOTONE = [
     "signoff", "sim", "runs/twotone.toml", "twotone",
     "--corner", ",".join(TWOTONE_CORNERS), "--samples", "0",
     "--at", "center=" + ",".join(f"{centre:.1f}" for centre in CENTRES),
-    "-j", "5", "--out", "build/twotone",
+    "-j", "4", "--out", "build/twotone",
 ]
 COMPRESSION = [
     "signoff", "sim", "runs/compression.toml", "compression",
