@@ -68,6 +68,11 @@ def main():
     with_memory, _, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
                                                  simulate.ROOT / "circuits" / "lna.spice")
     iip3 = {centre: intermodulation.judged(by_degree) for centre, by_degree in with_memory}
+    np.savetxt(
+        directory / "model_iip3.dat",
+        np.array([[centre, *iip3[centre]] for centre in sorted(iip3)]),
+        header="frequency iip3_dbm bound fit_spread_db", comments="",
+    )
     first, _ = distortion.taylor(emf, output, offset)
 
     # the half circuit from the n side's blocks, which a symmetric core makes equal

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.constants import BAND_CENTER, BAND_STOP, NOISE_BAND_START, PAD_LOSS_DB, SOURCE_RESISTANCE, TWO_TONE_SPACING
+from measure.constants import PAD_LOSS_DB, SOURCE_RESISTANCE, TWO_TONE_SPACING
 from measure.readers import read_columns, read_point, read_table
 from model import netlist, simulate, volterra
 from model.errors import ModelError
 
-CENTRES = [NOISE_BAND_START, BAND_CENTER, BAND_STOP]
+# across the band, with the edges of the noise row's range and its centre
+CENTRES = [0.7e9, 0.9e9, 1.2e9, 1.5e9, 1.8e9, 2.1e9, 2.4e9, 2.7e9]
 
 # table half-width and step of each controlling voltage, and the degrees of
 # the polynomials fitted to the tables
