@@ -22,6 +22,9 @@ from model.bench import in_band  # noqa: E402
 RUN = ROOT / "build" / "plots" / "spec"
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
 TWOTONE = ROOT / "build" / "twotone" / "lines.txt"
+TWOTONE_MODEL = ROOT / "build" / "twotone_model" / "spec" / "model"
+TWOTONE_RECORD = ROOT / "runs" / "twotone.txt"
+TWOTONE_CORNERS = ["tt", "fast_wcs_hot_low", "fast_cold"]
 DOC = ROOT / "doc"
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
@@ -180,11 +183,58 @@ def draw_twotone(target=DOC / "twotone.png"):
     return save(figure, target)
 
 
+def read_iip3_record(path):
+    """{corner: (centres in Hz, transistor IIP3 in dBm)} from the two-tone record's table."""
+    if not path.is_file():
+        raise PlotError(f"{path}: not found, run make twotone first")
+    points = {}
+    for line in path.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 6 or cells[0] not in TWOTONE_CORNERS:
+            continue
+        try:
+            centre, transistors = float(cells[1]) * GHZ, float(cells[2])
+        except ValueError:
+            raise PlotError(f"{path}: unreadable row '{line}'") from None
+        points.setdefault(cells[0], ([], []))
+        points[cells[0]][0].append(centre)
+        points[cells[0]][1].append(transistors)
+    missing = [corner for corner in TWOTONE_CORNERS if corner not in points]
+    if missing:
+        raise PlotError(f"{path}: no two-tone rows for {', '.join(missing)}")
+    return {corner: tuple(map(np.array, values)) for corner, values in points.items()}
+
+
+def read_model_iip3(directory):
+    path = Path(directory) / "model_iip3.dat"
+    frequency, columns = read_table(path, ["iip3_dbm"])
+    return frequency, columns["iip3_dbm"]
+
+
+def draw_iip3(run=TWOTONE_MODEL, record=TWOTONE_RECORD, target=DOC / "iip3.png"):
+    points = read_iip3_record(record)
+    value, _ = limit("iip3")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for colour, corner in zip(plt.rcParams["axes.prop_cycle"].by_key()["color"], TWOTONE_CORNERS):
+        frequency, model = read_model_iip3(run / corner)
+        axis.plot(frequency / GHZ, model, color=colour, label=f"{corner}, model")
+        axis.plot(points[corner][0] / GHZ, points[corner][1], "o", color=colour,
+                  label=f"{corner}, transistors")
+    axis.axhline(value, color="black", linestyle="dashed", label=f"limit, at least {value:g} dBm")
+    axis.set_xlim(BAND_START / GHZ, BAND_STOP / GHZ)
+    axis.set_xlabel("centre of the two tones (GHz)")
+    axis.set_ylabel("IIP3 at the pins (dBm)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize="small")
+    figure.tight_layout()
+    return save(figure, target)
+
+
 def main():
     failures = []
 
-    # the two-tone plot goes last, so that the others are drawn when its run is missing
-    for draw in [draw_gain, draw_noise_figure, draw_s11, draw_model, draw_twotone]:
+    # the two-tone plots go last, so that the others are drawn when its run is missing
+    for draw in [draw_gain, draw_noise_figure, draw_s11, draw_model, draw_twotone, draw_iip3]:
         try:
             target = draw()
         except (MeasureError, PlotError, OSError) as error:

@@ -62,3 +62,23 @@ def test_twotone_unparsed_line_fails(tmp_path):
     path.write_text("frequency level_dbv\n1.7975e9 -16.0\n1.8025e9 low\n")
     with pytest.raises(plots.MeasureError):
         plots.read_twotone(path)
+
+
+def test_iip3_record_reads_every_corner(tmp_path):
+    record = tmp_path / "twotone.txt"
+    rows = ["| Corner | Centre, GHz | Transistors | Model | Model less transistors, dB | Memoryless model |",
+            "|---|---:|---:|---:|---:|---:|"]
+    for corner in plots.TWOTONE_CORNERS:
+        rows += [f"| {corner} | 0.9 | 1.00 | 1.20 | +0.20 | 3.00 |",
+                 f"| {corner} | 1.8 | -1.00 | -0.90 | +0.10 | 3.00 |"]
+    record.write_text("\n".join(rows) + "\n")
+    points = plots.read_iip3_record(record)
+    assert points["fast_cold"][0].tolist() == [0.9e9, 1.8e9]
+    assert points["tt"][1].tolist() == [1.0, -1.0]
+
+
+def test_iip3_record_needs_every_corner(tmp_path):
+    record = tmp_path / "twotone.txt"
+    record.write_text("| tt | 1.8 | -1.00 | -0.90 | +0.10 | 3.00 |\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_iip3_record(record)
