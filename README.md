@@ -168,7 +168,7 @@ Open items, unmet rows and parts not yet built are listed in signoff/pending, wh
 | twotone | benches/twotone.sp | levels of the two tones and their IM3 lines at the output, iip3_dbm of the worse side and of each side, for tones 5 MHz apart at 1.8 GHz and -35 dBm each (`make twotone`) |
 | compression | benches/compression.sp | output level and gain of a 1.8 GHz tone at the available input power `tone_dbm` (`make compression`) |
 
-The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun, with 1 uF blocking caps to the pins. The tran bench has 100 pF, so that they charge within the turn-on. The twotone and compression benches start from the enabled operating point. The compression bench keeps the 1 uF, and the twotone bench has 10 nF, because ngspice's transient stops at the balun with 1 uF and two tones, and 10 nF still holds the pins' common mode at the 5 MHz spacing. The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
+The benches drive the pins from a 50 ohm source through a matched 0.5 dB pad and an ideal 1:2 balun whose centre tap is at ground, and every bench couples each pin through the stated 100 pF (the `coupling` parameter of the fixture's balun). That is the coupling that an integrator is asked to fit. It charges to the pins' dc level within the turn-on, where 1 uF took 82 us, and at the 5 MHz spacing of a two-tone test it is 318 ohm, so that there the chokes (0.5 to 34 ohm) and not the board's balun set the pins' common mode, which the second-order products see. The sparam bench's input ports sit behind the same 100 pF and its output ports behind 1 uF. The twotone and compression benches start from the enabled operating point. The source and the pad are held at 290 K, so the noise figure at the pins is the source-referred figure less 0.5 dB. Each output carries the gate of one 20 um / 0.13 um sg13_lv_nmos, IREF comes from 50 uA with 1 Mohm and 1 pF across it, and EN is driven through 1 kohm with a 100 ps edge. The measurement code in measure/ reads what ngspice writes and derives the figures (`python3 -m measure BENCH`). It refuses a missing, empty, truncated or non-numeric table.
 
 ## System model
 
