@@ -177,6 +177,7 @@ The model predicts the gain, match, noise figure and third-order error for a rec
 1. The whole LNA as transistors, with the chokes and the fixture of the benches (model/decks/lna.sp): the operating point, the pin-to-pin gain, and the pin noise figure from .noise, de-embedded by the pad as the noise bench does.
 2. The blocks, cut out of the core's netlist by their labelled nets (model/netlist.py). Every extracted finger stays a device, and each wiring capacitance goes to exactly one block: to the first that holds both of its nets, or else to ground in the first that holds one. A schematic core is flattened one level, which names its inner nets as extraction does (xpair_gp), so the same cut applies. A device goes to the first block that holds its signal nets and has its other nets as ports. The bias's sense resistors form a block of their own, with the sense node held like every bias net. The joins of the core's ports, the bleeder's coupling caps among them, are read from the lna top level in circuits/lna.spice, which the whole-LNA run also instantiates.
 3. Each block at the whole LNA's operating point, every port held by a source at its node voltage (model/decks/blocks.sp and the three transfer decks).
+4. The whole LNA again with a current source across each of M1, M3 and M5 on both sides, in small-signal runs at the tones, their spacing, their second harmonics and their IM3 products (volterra_network.sp), and dc tables of one finger of each (table_*.sp), both written by model/intermodulation.py.
 
 | Coefficient | Block | Run | How it is taken |
 |---|---|---|---|
@@ -192,16 +193,27 @@ The model predicts the gain, match, noise figure and third-order error for a rec
 
 The small-signal model is the differential half circuit of three nodes (pin, x, output) in model/lna.py. The pin sees the 50 ohm source, the choke, the pair's input, the opposite bleeder's coupling cap and a sense resistor, and x sees the transconductance `G = gm1 (1 + A) + gm5 A5 / (1 + gm5 R5)`, where R5 is the bleeder's source degeneration, taken as the pair's and bleeder's measured drain currents. The noise factor is one plus the sum of each block's noise through its transfer to the output, over the source's. The pair's channel noise leaves x and enters the pin, so the pin's response cancels part of it, and the cascode's noise is split from the load's as the part that reaches its source.
 
-The large-signal model (model/distortion.py) is memoryless. Each pin moves by v and the other by -v, as the balun holds the pins' common mode. At each v the current drawn from x is the one at which the cascode's source voltage and the pair's less the bleeder's current agree, and a branch that no positive current satisfies has cut off and sits at its zero-current output. The source's EMF follows from v and the differential current through 50 ohm per side. IIP3 comes from the first- and third-order coefficients of an odd polynomial fitted to the composed transfer within 20 mV of offset, as `sqrt(4/3 |a1/a3|)` of EMF per tone, in dBm available from 100 ohm at the pins. The input 1 dB compression point is taken from the fundamental of the composed transfer itself, so the cut-off of a load branch shows in it.
+The IIP3 with memory (model/volterra.py, model/intermodulation.py) is the method of nonlinear currents on the whole LNA at its operating point. The drain currents of M1, M3 and M5 are the nonlinear devices, each expanded in its controlling voltages (Vgs, Vds and, for M1 and M3, Vbs) to third order. The coefficients come from dc tables of one finger at its operating point, 9 points a voltage over +-40 mV at reltol 1e-6, fitted with polynomials of degree 5 and 7 and scaled by the count of fingers. The rest of the circuit is taken as linear, and its responses come from small-signal runs of the whole LNA with a current source across each device on both sides:
+
+1. The source's drive at the tones f1 and f2 gives every device's first-order voltages U(f1) and U(f2).
+2. Each device's second-order current, c2 times the products of U(f1) and U(f2), is equal on both sides, so it drives the common-mode half circuit at f2 - f1 and at 2 f1 (2 f2 for the upper product). That circuit holds the chokes, the coupling caps and the source's common mode, the gate feeds, and the bias amplifier's correction through the sense resistors.
+3. The third-order current at 2 f1 - f2 is each device's own c3 term on the first-order voltages plus its c2 term on a first-order voltage times a second-order one. It is opposite on the two sides, so it drives the differential half circuit, whose output gives the IM3 line.
+
+IIP3 is `sqrt(|H1| / |H3|)` of the source's EMF per tone, where H1 is the output per unit EMF and H3 the IM3 line per unit EMF cubed, taken in dBm available from the 50 ohm source less the 0.5 dB pad, so that it is referred to the pins as the twotone bench's is. The worse of the lower and upper product is taken. Where the fits of degree 5 and 7 give IIP3 more than 1 dB apart, the lower is reported and `iip3_bound` is 1. The capacitances' nonlinearity is left out. tests/test_model_volterra.py holds the arithmetic to closed forms: a cubic conductance behind an RC, a square-law pair whose currents meet in a common-mode impedance, and the same pair with a resistive tail against a direct solution of its equations in time.
+
+The memoryless model (model/distortion.py) composes the blocks' dc transfers. Each pin moves by v and the other by -v, as the balun holds the pins' common mode. At each v the current drawn from x is the one at which the cascode's source voltage and the pair's less the bleeder's current agree, and a branch that no positive current satisfies has cut off and sits at its zero-current output. The source's EMF follows from v and the differential current through 50 ohm per side. Its IIP3 comes from the first- and third-order coefficients of an odd polynomial fitted to the composed transfer within 20 mV of offset, and is printed as the memoryless limit. The input 1 dB compression point is taken from the fundamental of the composed transfer itself, so the cut-off of a load branch shows in it.
 
 The DC transfers move each gate by the signed real part of its couplings to the opposite input and to its own drain at 1.8 GHz, so a cap joined to the wrong input shows in the large-signal transfer as it does in the small-signal one. The source supplies what the pair's source current falls short by and what the sense resistor draws. Where the front would draw more current than the cascode carries with its source above ground, the branch is held there as clipped.
 
-The model bench prints the figures below, and writes model_nf.dat (model and transistor NF and gain, model S11) in its run folder.
+The model bench prints the figures below, and writes model_nf.dat (model and transistor NF and gain, model S11) and model_iip3.dat (IIP3 with memory at eight frequencies from 0.7 to 2.7 GHz) in its run folder. The bench `model_twotone` (`python3 -m model.twotone`) runs the twotone bench's deck on the same netlist and the model, and prints both IIP3 at 1.8 GHz and their difference (row `model_iip3_twotone`, at most 1.5 dB, at tt).
 
 | Figure | Meaning | Row |
 |---|---|---|
-| iip3_dbm | IIP3, the lower of the fits of degree 7 and 9 | iip3, at least -12 dBm |
-| iip3_fit_spread_db | difference between those two fits, large where the third-order coefficient nearly cancels | |
+| iip3_dbm | IIP3 with memory at 1.8 GHz, tones 5 MHz apart, worse side | iip3, at least -12 dBm |
+| iip3_bound | 1 where the fits of degree 5 and 7 disagree by more than 1 dB and iip3_dbm is the lower | |
+| iip3_fit_spread_db | difference between those two fits | |
+| iip3_0g9_dbm, iip3_2g7_dbm | IIP3 with memory at 0.9 and 2.7 GHz | iip3_0g9, iip3_2g7, at least -12 dBm |
+| iip3_memoryless_dbm, iip3_memoryless_spread_db | IIP3 of the composed dc transfers, the lower of the odd fits of degree 7 and 9, and their spread | |
 | p1db_dbm | input 1 dB compression point | |
 | nf_error_db | largest \|NF(model) - NF(transistors)\| from 0.7 to 2.7 GHz | nf_model, at most 0.5 dB |
 | gain_error_db | the same for the gain | model_gain, at most 0.5 dB |
