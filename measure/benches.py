@@ -18,6 +18,7 @@ from measure.constants import (
     SUPPLY_MATCH,
     TONE,
     TONE_WINDOW_CYCLES,
+    TURN_ON_BOUND,
     TWO_TONE_PERIODS,
     TWO_TONE_SPACING,
 )
@@ -117,29 +118,34 @@ def _enabled_run(directory, name, names):
     return path, time, columns, final
 
 
-def _turn_on(time, columns, final, period):
-    enabled = fourier.rising_crossing(time, columns["v(en)"], np.mean(columns["v(vdd)"]) / 2)
-    settled = fourier.settling_time(time, columns["i(vvdd)"], final, SETTLED, period)
-    return enabled, settled
+def _half_swing(columns):
+    return np.mean(columns["v(vdd)"]) / 2
+
+
+def _settled(time, columns, final, period):
+    return fourier.settling_time(time, columns["i(vvdd)"], final, SETTLED, period)
 
 
 def post_tran(directory, tone):
     names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vdd)", "i(vvdd)", "v(en)"]
     path, time, columns, final = _enabled_run(Path(directory), "tran", names)
 
+    # the window opens at the turn-on bound, not where the supply settles,
+    # so that a supply still off its operating point shows in the figures
     try:
-        enabled, settled = _turn_on(time, columns, final, 1 / tone)
-        cycles = fourier.whole_cycles(time, tone, settled)
+        enabled = fourier.rising_crossing(time, columns["v(en)"], _half_swing(columns))
+        start = enabled + TURN_ON_BOUND
+        cycles = fourier.whole_cycles(time, tone, start)
         if cycles < TONE_WINDOW_CYCLES:
             raise MeasureError(
-                f"supply settles at {settled:.6g} s, which leaves {cycles} cycles "
-                f"of the tone, fewer than {TONE_WINDOW_CYCLES}"
+                f"window from {start:.6g} s, {TURN_ON_BOUND:.6g} s after EN rises, "
+                f"holds {max(cycles, 0)} cycles of the tone, fewer than {TONE_WINDOW_CYCLES}"
             )
         output = fourier.fit_tone(
-            time, columns["v(outp)"] - columns["v(outn)"], tone, settled, harmonics=3
+            time, columns["v(outp)"] - columns["v(outn)"], tone, start, harmonics=3
         )
         source = fourier.fit_tone(
-            time, columns["v(inp)"] - columns["v(inn)"], tone, settled, harmonics=3
+            time, columns["v(inp)"] - columns["v(inn)"], tone, start, harmonics=3
         )
         power = -columns["v(vdd)"] * columns["i(vvdd)"]
         supply = fourier.window_mean(time, power, output.start, output.stop)
@@ -152,13 +158,19 @@ def post_tran(directory, tone):
     figures = {
         "gain_db": 20 * np.log10(output.amplitude / source.amplitude),
         "supply_mw": supply * 1e3,
-        "turnon_ns": (settled - enabled) * 1e9,
         "supply_error_pct": 100 * abs(current / final - 1),
     }
     notes = [
         f"tone fitted over {output.cycles} cycles, "
         f"{output.start:.6g} to {output.stop:.6g} s"
     ]
+
+    # a supply that never settles withholds this turn-on, which no row reads,
+    # and leaves supply_error_pct to fail
+    try:
+        figures["turnon_ns"] = (_settled(time, columns, final, 1 / tone) - enabled) * 1e9
+    except MeasureError as error:
+        notes.append(f"turnon_ns withheld: supply current {error}")
     return figures, notes
 
 
@@ -168,7 +180,8 @@ def post_enable(directory):
     names = ["v(vdd)", "i(vvdd)", "v(en)"]
     path, time, columns, final = _enabled_run(Path(directory), "enable", names)
     try:
-        enabled, settled = _turn_on(time, columns, final, 1 / TONE)
+        enabled = fourier.rising_crossing(time, columns["v(en)"], _half_swing(columns))
+        settled = _settled(time, columns, final, 1 / TONE)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return {"turnon_ns": (settled - enabled) * 1e9}, []

@@ -4,8 +4,14 @@ BAND_CENTER = 1.8e9
 BAND_STOP = 2.7e9
 
 TONE = BAND_CENTER
-TONE_WINDOW_CYCLES = 180
 SETTLED = 0.01
+
+# bound of the turnon row
+TURN_ON_BOUND = 500e-9
+
+# the tran window opens at the turn-on bound after EN rises and holds the 176
+# whole cycles of 1.8 GHz left in the 600 ns run, one kept for EN's delay
+TONE_WINDOW_CYCLES = 175
 
 T0 = 290.0
 SOURCE_RESISTANCE = 50.0

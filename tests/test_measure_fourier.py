@@ -5,6 +5,7 @@ import pytest
 
 from conftest import BAD_TABLES, damage_table
 from measure import MeasureError
+from measure.constants import TONE_WINDOW_CYCLES, TURN_ON_BOUND
 from measure.fourier import fit_tone, window_mean
 
 TONE = 1.8e9
@@ -85,15 +86,19 @@ def test_window_mean_of_ramp():
 FINAL = 5e-3
 TAU = 10e-9
 EDGE = 2e-9
+ENABLED = EDGE + 50e-12
+STOP = 600e-9
+STEP = 20e-12
 
 
-def write_turn_on(folder, wrdata, dip=None, stop=200e-9):
-    # supply current rises with one time constant after en, under a tone ripple
-    time = np.arange(0, stop, 20e-12)
+def write_turn_on(folder, wrdata, dip=None, stop=STOP, tau=TAU, offset=0.0):
+    # supply current rises with one time constant after en, under a tone ripple,
+    # to its operating point or to offset away from it
+    time = np.arange(0, stop, STEP)
     angle = 2 * np.pi * TONE * time
     enabled = np.clip((time - EDGE) / 100e-12, 0, 1)
-    rise = np.where(time > EDGE, 1 - np.exp(-(time - EDGE) / TAU), 0.0)
-    current = -FINAL * rise - 1e-3 * np.sin(angle) * rise
+    rise = np.where(time > EDGE, 1 - np.exp(-(time - EDGE) / tau), 0.0)
+    current = -FINAL * (1 + offset) * rise - 1e-3 * np.sin(angle) * rise
     if dip is not None:
         current[(time >= dip[0]) & (time < dip[1])] *= 0.95
 
@@ -112,6 +117,13 @@ def write_turn_on(folder, wrdata, dip=None, stop=200e-9):
     wrdata(folder / "tran_final.dat", "i(vvdd)", [1.0], {"i(vvdd)": [-FINAL], "v(inp)": [0.05]})
 
 
+def tone_window(stop=STOP):
+    # opens 500 ns after en crosses half swing, whole cycles to the last sample
+    start = ENABLED + TURN_ON_BOUND
+    cycles = math.floor((stop - STEP - start) * TONE)
+    return start, start + cycles / TONE, cycles
+
+
 def test_tran_bench_figures(tmp_path, wrdata, measure_cli):
     write_turn_on(tmp_path, wrdata)
     result = measure_cli("tran", "--dir", tmp_path)
@@ -120,15 +132,37 @@ def test_tran_bench_figures(tmp_path, wrdata, measure_cli):
     # within 1% from tau ln(100) after the edge; en crosses half swing 50 ps in.
     # the ripple times the rise leaves a period average that moves this by 20 ps
     settled = EDGE + TAU * math.log(100)
-    assert result.figures["turnon_ns"] == pytest.approx((settled - EDGE - 50e-12) * 1e9, abs=0.05)
+    assert result.figures["turnon_ns"] == pytest.approx((settled - ENABLED) * 1e9, abs=0.05)
     assert result.figures["gain_db"] == pytest.approx(20 * math.log10(5), abs=1e-3)
+    assert result.figures["supply_mw"] == pytest.approx(1.2 * FINAL * 1e3, rel=1e-4)
+    assert result.figures["supply_error_pct"] == pytest.approx(0, abs=2e-3)
+    assert f"tone fitted over {tone_window()[2]} cycles" in result.stderr
 
-    # mean of the settling tail over the window, whole tone cycles
-    cycles = math.floor((200e-9 - 20e-12 - settled) * TONE)
-    stop = settled + cycles / TONE
-    tail = TAU * (math.exp(-(settled - EDGE) / TAU) - math.exp(-(stop - EDGE) / TAU)) / (stop - settled)
+
+def test_tran_window_is_fixed_after_en(tmp_path, wrdata, measure_cli):
+    # a slow rise still short of its final value when the window opens
+    tau = 100e-9
+    write_turn_on(tmp_path, wrdata, tau=tau)
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    start, stop, _ = tone_window()
+    tail = tau * (math.exp(-(start - EDGE) / tau) - math.exp(-(stop - EDGE) / tau)) / (stop - start)
     assert result.figures["supply_mw"] == pytest.approx(1.2 * FINAL * (1 - tail) * 1e3, rel=2e-4)
     assert result.figures["supply_error_pct"] == pytest.approx(100 * tail, abs=2e-3)
+    assert result.figures["gain_db"] == pytest.approx(20 * math.log10(5), abs=1e-3)
+
+
+def test_tran_reports_supply_still_off_its_operating_point(tmp_path, wrdata, measure_cli):
+    # 2% above the operating point at 500 ns and to the end of the run
+    write_turn_on(tmp_path, wrdata, offset=0.02)
+    result = measure_cli("tran", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["supply_error_pct"] == pytest.approx(2.0, abs=2e-3)
+    assert result.figures["supply_mw"] == pytest.approx(1.2 * FINAL * 1.02 * 1e3, rel=1e-4)
+    assert "turnon_ns" not in result.figures
+    assert "turnon_ns withheld" in result.stderr
+    assert "not within 1%" in result.stderr
 
 
 def test_turn_on_ends_after_the_last_excursion(tmp_path, wrdata, measure_cli):
@@ -139,21 +173,26 @@ def test_turn_on_ends_after_the_last_excursion(tmp_path, wrdata, measure_cli):
     # a 5% dip moves the one-period average by 1% while it covers a fifth of
     # the period, so the average settles 0.3 periods after the dip ends
     assert result.figures["turnon_ns"] == pytest.approx(70 + 0.3 / TONE * 1e9 - 2.05, abs=0.02)
+    assert result.figures["supply_error_pct"] == pytest.approx(0, abs=2e-3)
 
 
-def test_tran_refuses_current_that_never_settles(tmp_path, wrdata, measure_cli):
-    write_turn_on(tmp_path, wrdata, dip=(150e-9, 200e-9))
+def test_tran_window_holds_a_late_dip(tmp_path, wrdata, measure_cli):
+    # a 5% dip over the second half of the window
+    start, stop, _ = tone_window()
+    middle = (start + stop) / 2
+    write_turn_on(tmp_path, wrdata, dip=(middle, STOP))
     result = measure_cli("tran", "--dir", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "not within 1%" in result.stderr
+    assert result.returncode == 0, result.stderr
+    assert result.figures["supply_error_pct"] == pytest.approx(2.5, abs=0.01)
+    assert "turnon_ns" not in result.figures
 
 
 def test_tran_refuses_short_window(tmp_path, wrdata, measure_cli):
-    write_turn_on(tmp_path, wrdata, dip=(60e-9, 120e-9))
+    write_turn_on(tmp_path, wrdata, stop=590e-9)
     result = measure_cli("tran", "--dir", tmp_path)
     assert result.returncode != 0
-    assert "fewer than 180" in result.stderr
+    assert result.stdout == ""
+    assert f"fewer than {TONE_WINDOW_CYCLES}" in result.stderr
 
 
 def test_tran_refuses_missing_final_point(tmp_path, wrdata, measure_cli):
@@ -165,7 +204,7 @@ def test_tran_refuses_missing_final_point(tmp_path, wrdata, measure_cli):
 
 
 def write_enable(folder, wrdata, dip=None):
-    write_turn_on(folder, wrdata, dip)
+    write_turn_on(folder, wrdata, dip, stop=200e-9)
     (folder / "tran.dat").rename(folder / "enable.dat")
     (folder / "tran_final.dat").rename(folder / "enable_final.dat")
 
@@ -200,3 +239,4 @@ def test_enable_refuses_current_that_never_settles(tmp_path, wrdata, measure_cli
     result = measure_cli("enable", "--dir", tmp_path)
     assert result.returncode != 0
     assert "not within 1%" in result.stderr
+
