@@ -13,6 +13,7 @@ POSTS = {
     "sparam": benches.post_sparam,
     "tran": benches.post_tran,
     "enable": benches.post_enable,
+    "disable": benches.post_disable,
     "bleeder": benches.post_bleeder,
     "twotone": benches.post_twotone,
     "compression": benches.post_compression,

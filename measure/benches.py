@@ -16,6 +16,7 @@ from measure.constants import (
     SETTLED_DRIFT_DB,
     SOURCE_RESISTANCE,
     SUPPLY_MATCH,
+    SUPPLY_OFF,
     TONE,
     TONE_WINDOW_CYCLES,
     TURN_ON_BOUND,
@@ -104,15 +105,20 @@ def post_sparam(directory):
     return figures, []
 
 
-def _enabled_run(directory, name, names):
-    """The run's path and table, and the supply current of its enabled
-    operating point."""
+def _edge_run(directory, name, names):
+    """The run's path and table, and the supply current of the operating
+    point that its edge leads to."""
     path = directory / f"{name}.dat"
     time, columns = read_table(path, names, scale="time")
     for column in names:
         require_real(path, column, columns[column])
     final_path = directory / f"{name}_final.dat"
     final = read_point(final_path, ["i(vvdd)"])["i(vvdd)"]
+    return path, final_path, time, columns, final
+
+
+def _enabled_run(directory, name, names):
+    path, final_path, time, columns, final = _edge_run(directory, name, names)
     if final >= 0:
         raise MeasureError(f"{final_path}: supply current {final:.6g} A does not flow into the lna")
     return path, time, columns, final
@@ -185,6 +191,33 @@ def post_enable(directory):
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return {"turnon_ns": (settled - enabled) * 1e9}, []
+
+
+def post_disable(directory):
+    """Turn-off of the enable edge, from EN falling through half swing until
+    the supply current stays under the supply_off bound."""
+    names = ["v(vdd)", "i(vvdd)", "v(en)"]
+    path, _, time, columns, final = _edge_run(Path(directory), "disable", names)
+    try:
+        disabled = fourier.falling_crossing(time, columns["v(en)"], _half_swing(columns))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: EN {error}") from None
+    # in magnitude, so that current pushed back into the supply is not taken as off
+    try:
+        off = fourier.stays_below(time, np.abs(columns["i(vvdd)"]), SUPPLY_OFF)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: supply current in A {error}") from None
+    if off <= disabled:
+        raise MeasureError(
+            f"{path}: supply current under {SUPPLY_OFF:.6g} A from {off:.6g} s, "
+            f"before EN falls at {disabled:.6g} s, so the run did not start enabled"
+        )
+
+    figures = {
+        "turnoff_ns": (off - disabled) * 1e9,
+        "supply_off_final_ua": -final * 1e6,
+    }
+    return figures, []
 
 
 def post_bleeder(directory):

@@ -6,8 +6,9 @@ BAND_STOP = 2.7e9
 TONE = BAND_CENTER
 SETTLED = 0.01
 
-# bound of the turnon row
+# bounds of the turnon and supply_off rows
 TURN_ON_BOUND = 500e-9
+SUPPLY_OFF = 5e-6
 
 # the tran window opens at the turn-on bound after EN rises and holds the 176
 # whole cycles of 1.8 GHz left in the 600 ns run, one kept for EN's delay

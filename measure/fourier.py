@@ -154,6 +154,11 @@ def settling_time(time, values, final, tolerance, period):
     return float(centres[np.nonzero(outside)[0][-1] + 1])
 
 
+def _between(time, values, level, k):
+    share = (level - values[k]) / (values[k + 1] - values[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
 def rising_crossing(time, values, level):
     """First time values rise through level, linearly interpolated."""
     time, values = _check_waveform(time, values)
@@ -161,6 +166,31 @@ def rising_crossing(time, values, level):
     rises = np.nonzero(~above[:-1] & above[1:])[0]
     if len(rises) == 0:
         raise MeasureError(f"never rises through {level:.6g}")
-    k = rises[0]
-    share = (level - values[k]) / (values[k + 1] - values[k])
-    return float(time[k] + share * (time[k + 1] - time[k]))
+    return _between(time, values, level, rises[0])
+
+
+def falling_crossing(time, values, level):
+    """First time values fall through level, linearly interpolated."""
+    time, values = _check_waveform(time, values)
+    above = values >= level
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError(f"never falls through {level:.6g}")
+    return _between(time, values, level, falls[0])
+
+
+def stays_below(time, values, level):
+    """Time of the last fall through level, after which values stay below it
+    to the end of the data, linearly interpolated."""
+    time, values = _check_waveform(time, values)
+    above = values >= level
+    if above[-1]:
+        dips = np.count_nonzero(above[:-1] & ~above[1:])
+        history = f", after {dips} excursion(s) below it" if dips else ""
+        raise MeasureError(
+            f"not below {level:.6g} at the end of the data{history}, "
+            f"last value {values[-1]:.6g} at {time[-1]:.6g} s"
+        )
+    if not above.any():
+        raise MeasureError(f"below {level:.6g} from the start of the data")
+    return _between(time, values, level, np.nonzero(above)[0][-1])

@@ -7,6 +7,7 @@ from conftest import BAD_TABLES, damage_table
 from measure import MeasureError
 from measure.constants import TONE_WINDOW_CYCLES, TURN_ON_BOUND
 from measure.fourier import fit_tone, window_mean
+from measure.readers import read_table
 
 TONE = 1.8e9
 PERIOD = 1 / TONE
@@ -240,3 +241,90 @@ def test_enable_refuses_current_that_never_settles(tmp_path, wrdata, measure_cli
     assert result.returncode != 0
     assert "not within 1%" in result.stderr
 
+
+LEAKAGE = 3e-6
+TAU_OFF = 20e-9
+DISABLED = EDGE + 50e-12
+
+
+def write_turn_off(folder, wrdata, floor=LEAKAGE, bump=None, stop=1e-6):
+    # supply current falls with one time constant after en falls, to floor
+    time = np.arange(0, stop, STEP)
+    falling = np.clip((time - EDGE) / 100e-12, 0, 1)
+    decay = np.where(time > EDGE, np.exp(-(time - EDGE) / TAU_OFF), 1.0)
+    current = floor + (FINAL - floor) * decay
+    if bump is not None:
+        current[(time >= bump[0]) & (time < bump[1])] += 10e-6
+
+    columns = {
+        "v(vdd)": np.full_like(time, 1.2),
+        "i(vvdd)": -current,
+        "v(en)": 1.2 * (1 - falling),
+    }
+    wrdata(folder / "disable.dat", "time", time, columns)
+    wrdata(folder / "disable_final.dat", "i(vvdd)", [1.0], {"i(vvdd)": [-LEAKAGE], "v(inp)": [0.05]})
+
+
+def test_disable_bench_turn_off(tmp_path, wrdata, measure_cli):
+    write_turn_off(tmp_path, wrdata)
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    # under 5 uA once the decay is down to the 2 uA above the leakage
+    off = EDGE + TAU_OFF * math.log((FINAL - LEAKAGE) / 2e-6)
+    assert result.figures == {
+        "turnoff_ns": pytest.approx((off - DISABLED) * 1e9, abs=0.01),
+        "supply_off_final_ua": pytest.approx(3.0),
+    }
+
+
+def test_disable_turn_off_ends_after_the_last_excursion(tmp_path, wrdata, measure_cli):
+    write_turn_off(tmp_path, wrdata, bump=(400e-9, 450e-9))
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["turnoff_ns"] == pytest.approx(450 - DISABLED * 1e9, abs=0.02)
+
+
+def test_disable_refuses_current_that_comes_back(tmp_path, wrdata, measure_cli):
+    write_turn_off(tmp_path, wrdata, bump=(400e-9, 1e-6))
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "not below 5e-06 at the end of the data, after 1 excursion(s)" in result.stderr
+
+
+def test_disable_refuses_current_that_never_falls(tmp_path, wrdata, measure_cli):
+    write_turn_off(tmp_path, wrdata, floor=8e-6)
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "supply current in A not below 5e-06 at the end of the data, last value 8e-06" in result.stderr
+
+
+def test_disable_refuses_run_that_starts_off(tmp_path, wrdata, measure_cli):
+    write_turn_off(tmp_path, wrdata)
+    table = tmp_path / "disable.dat"
+    time, columns = read_table(table, ["v(vdd)", "i(vvdd)", "v(en)"], scale="time")
+    columns["i(vvdd)"] = np.full_like(time, -LEAKAGE)
+    wrdata(table, "time", time, columns)
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "from the start of the data" in result.stderr
+
+
+@pytest.mark.parametrize("fault, word", BAD_TABLES)
+def test_disable_refuses_damaged_run(tmp_path, wrdata, measure_cli, fault, word):
+    write_turn_off(tmp_path, wrdata)
+    damage_table(tmp_path / "disable.dat", fault, row=5)
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert word in result.stderr
+
+
+def test_disable_refuses_missing_final_point(tmp_path, wrdata, measure_cli):
+    write_turn_off(tmp_path, wrdata)
+    (tmp_path / "disable_final.dat").unlink()
+    result = measure_cli("disable", "--dir", tmp_path)
+    assert result.returncode != 0
+    assert "disable_final.dat: file not found" in result.stderr
