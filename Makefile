@@ -1,5 +1,5 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac noise sparam tran enable bleeder op power_down loop symmetry devices
+BENCHES := ac noise sparam tran enable disable bleeder op power_down loop symmetry devices
 CROSSINGS := fast_wcs_hot_low,fast_hot_low,slow_bcs_cold_high,slow_bcs_hot_low,slow_bcs_cold_low,typical_bcs_low,fast_wcs_hot_high
 PLOT_BENCHES := ac noise sparam model
 PLOT_CORNERS := tt,slow_cold,slow_hot,fast_cold,fast_hot
