@@ -140,7 +140,7 @@ The supply power includes the 50 uA reference. The operating point at tt is I1 =
 
 `make crossings` runs the op, ac, noise and sparam benches on the extracted core at seven crossings, with the coil at both ends of its range, recorded in runs/crossings.txt: ff at 1.14 V and 85 C with wcs and with bcs passives, ff at 1.26 V and 85 C with wcs passives, ss at 1.26 V and -40 C with bcs passives, ss at 1.14 V with bcs passives at 85 C and at -40 C, and tt at 1.14 V with bcs passives. The binding rows hold at every crossing: the worst NF is 3.61 dB (ss, 1.14 V, 85 C, bcs), the least gain 18.4 dB (ss, 1.14 V, -40 C, bcs) and the worst S11 -10.0 dB (ss, 1.26 V, -40 C). M1 with the coil at 33.93 ohm falls short at the three crossings of a 1.14 V supply with bcs passives and slow or typical devices, with 35, 38 and 49 mV, which signoff/pending lists (`crossing_slow_bcs`). The stretch row on the NF over the band applies at tt only.
 
-The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (463 ns at slow_cold) and shortest at 0.5 ohm. The tran run is 600 ns long, so a window of at least 180 tone cycles still follows a turn-on at the bound.
+The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (463 ns at slow_cold) and shortest at 0.5 ohm. The tran bench fits its tone and averages its supply over a window that opens 500 ns after EN crosses half swing, the turn-on bound, and holds 176 cycles of 1.8 GHz to the end of the 600 ns run. The window does not depend on the settling, so the row `tran_settled` (supply current within 1% of the enabled operating point) can fail: a bias still 2% off at the bound reads 2%. The worst is 0.28% (slow_cold, `tran` bench, extracted).
 
 The linearity of the extracted core at tt is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 2.0, 0.0 and -0.6 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.4 dBm, which is the memoryless limit. A single 1.8 GHz tone is compressed by 1 dB at -12.0 dBm available at the pins, where the differential output is -0.4 dBV peak (0.96 V), against the model's -12.2 dBm. The model's IIP3 keeps 11.6 dB over its row at the worst corner (fast_wcs_hot_low).
 
@@ -153,11 +153,12 @@ Open items, unmet rows and parts not yet built are listed in signoff/pending, wh
 | ac | benches/ac.sp | gain_min_db, gain at 0.7, 1.8 and 2.7 GHz, output dc level |
 | noise | benches/noise.sp | nf_max_db (0.9 to 2.7 GHz), nf_band_max_db (0.7 to 2.7 GHz), NF at 0.9, 1.8 and 2.7 GHz |
 | sparam | benches/sparam.sp | s11_max_db, k_min, delta_max, output dc level with the ports attached |
-| tran | benches/tran.sp | turnon_ns from EN at half swing to supply current within 1% of the enabled operating point, then gain_db of a -40 dBm 1.8 GHz tone, supply_mw and supply_error_pct over the settled window, at 10 ps steps |
+| tran | benches/tran.sp | turnon_ns from EN at half swing to supply current within 1% of the enabled operating point, then gain_db of a -40 dBm 1.8 GHz tone, supply_mw and supply_error_pct over a window from 500 ns after EN to the end of the run, at 10 ps steps |
 | enable | benches/enable.sp | turnon_ns of the tran bench's EN edge without the tone, at 20 ps steps, for the coil at both ends of its range |
+| disable | benches/disable.sp | turnoff_ns from EN falling through half swing until the LNA's supply current stays under 5 uA, from the enabled operating point, and supply_off_final_ua from the op with EN low |
 | bleeder | benches/bleeder.sp | NF at 2.7 GHz of the product core and of the same core with grounded bleeder coupling caps, both supply currents |
 | op | benches/op.sp | I1 from the choke currents, I5, IL, Vds - Vdsat margins and their least, read from copies of the core's devices whose terminals follow the labelled nets, and I1 against its value with the coil model's own resistance |
-| power_down | benches/power_down.sp | supply current, IREF and the bias levels with EN low |
+| power_down | benches/power_down.sp | supply current, the voltage of IREF and the current that the reference pushes into it, and the bias levels with EN low |
 | loop | benches/loop.sp, run by `python3 -m measure.loop` | the bias amplifier's loop gain at 1 kHz, unity-gain frequency, phase and gain margin, from the core's netlist with the loop opened at xro |
 | symmetry | none, `python3 -m measure.symmetry` | wiring capacitance of each paired RF net from the extracted netlist, and the asymmetry of each pair |
 | core_gain | benches/core_gain.sp | gain of the core alone with the off-core chokes (signoff/lna_core.toml) |
