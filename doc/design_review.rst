@@ -438,3 +438,40 @@ The specification and the changed bias netlist went to a reviewer who had no par
      - ``i1_coil`` at both ends.
 
 The reviewer found sound: the bias amplifier's loop at every corner and 120 crossings (at least 50.7 degrees and 10.8 dB), the replica's own loop (a single pole near 1 GHz, at least 88.7 degrees over 36 crossings), the turn-on at every corner and under mismatch, start-up from a supply ramp with EN high at 24 crossings with no second state, power-down with no node floating (3.2 uA at most), and I1 within 3.7% over the coil range at every crossing. After the changes that followed the review, the loop and the turn-on were run again on the extracted core: at least 48.7 degrees and 11.8 dB, and at most 463 ns (slow_cold, 33.93 ohm).
+
+Linearity with memory and one stated coupling
+---------------------------------------------
+
+The review of the extracted core found linearity figures that depended on an unstated coupling, a model whose IIP3 was the memoryless limit, and two benches that could not show what they claimed (findings 13, 14, 15 and 20 of the revised plan). Every bench now couples each pin through the stated 100 pF from a balun whose centre tap is at ground (datasheet, section "Operating conditions"), the model computes IIP3 by the method of nonlinear currents (README, section "System model"), the tran bench's window opens at the turn-on bound, and the mismatch headroom rows judge each margin less a bound of its probe's own threshold draw. The circuit did not change. Figures are from ``signoff sim`` on the extracted core unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The turn-on row held only at the tran bench's 100 pF, while the datasheet stated 1 uF, with which the supply settles 82 us after EN.
+     - serious
+     - 100 pF a pin is the stated coupling of every bench. At the 5 MHz spacing it is 318 ohm, so the chokes (0.5 to 34 ohm) and not the board's balun hold the pins' common mode. It lowers the band NF at tt from 2.97 to 2.96 dB and moves the worst S11 from -9.6 to -9.5 dB (fast_cold).
+     - ``turnon`` at every corner, both coil ends, at 100 pF (enable bench); every bench through benches/fixture.spice.
+   * - 14
+     - The model's IIP3 was the memoryless limit, 3.3 dB above the transistors at 1.8 GHz and tt, and 4.3 dB at ff, 85 C, 1.14 V with wcs passives.
+     - serious
+     - The nonlinear currents of M1, M3 and M5 on the differential and common-mode half circuits, taken from small-signal runs of the whole LNA with the stated coupling and the bias amplifier's correction in them.
+     - ``model_iip3_twotone`` at tt (model -1.10 against -0.88 dBm); runs/twotone.txt (``make twotone``, extracted): within 0.22 dB at tt and fast_wcs_hot_low at 0.9, 1.8 and 2.7 GHz, and 0.11 dB at fast_cold.
+   * - 15
+     - tran_settled opened its window where the supply had entered the 1% band, so it was inside 1% by construction. The mismatch headroom rows read probes that do not draw the device's own mismatch.
+     - moderate
+     - The window opens 500 ns after EN crosses half swing, whatever the supply does, and a unit case with the supply 2% off there reads 2%. Each mismatch margin is judged less 4 sigma of its probe's own threshold draw, from the kit's mismatch coefficients and the probe's area (4.2 mV for M1, 6.7 mV for M3, 14.1 mV for the one-finger M5 replica). A scratch deck showed the threshold draw moving Vdsat by at most 58% of itself, so the bound is generous.
+     - ``tran_settled``: 0.28% worst (slow_cold). ``crossing_m3_mismatch`` and ``crossing_least_mismatch`` on the bounded margins: 102 and 59 mV. ``slow_least_mismatch``: 32 mV, listed in signoff/pending. tests/test_op_probes.py holds each bound to its probe's size.
+   * - 20
+     - Refusing a fit whose degrees disagree would leave the IIP3 row without a figure at fast_cold.
+     - serious
+     - The device tables are taken at reltol 1e-6 and fitted with polynomials of degree 5 and 7. Where their IIP3 differ by more than 1 dB, the lower is reported and ``iip3_bound`` is 1. The fits agree within 0.003 dB at every corner, fast_cold included, because the method takes M1's coefficients at its own operating point instead of from the composed transfer whose third order cancels.
+     - ``iip3`` at every corner, ``iip3_bound`` and ``iip3_fit_spread_db`` printed by the model bench.
+
+The EN falling edge has its own bench and row: after EN falls through half swing, the LNA's supply current is under 5 uA for good within 113 ns at every corner (``turnoff``, at most 500 ns, disable bench). While EN is low IREF sinks the reference's whole current to VSS (51.1 to 51.3 uA with the benches' reference, power_down bench). ``make touchstone`` writes the sparam bench's four-port at the six corners as Touchstone files, with the ports in the order INP, INN, OUTP, OUTN, and reads each back against the bench's Sdd11.
