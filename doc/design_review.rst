@@ -459,7 +459,7 @@ The review of the extracted core found linearity figures that depended on an uns
      - 100 pF a pin is the stated coupling of every bench. At the 5 MHz spacing it is 318 ohm, so the chokes (0.5 to 34 ohm) and not the board's balun hold the pins' common mode. It lowers the band NF at tt from 2.97 to 2.96 dB and moves the worst S11 from -9.6 to -9.5 dB (fast_cold).
      - ``turnon`` at every corner, both coil ends, at 100 pF (enable bench); every bench through benches/fixture.spice.
    * - 14
-     - The model's IIP3 was the memoryless limit, 3.3 dB above the transistors at 1.8 GHz and tt, and 4.3 dB at ff, 85 C, 1.14 V with wcs passives.
+     - The model's IIP3 was the memoryless limit. At the stated coupling it reads 4.3 dB above the transistors at 1.8 GHz and tt (3.37 against -0.88 dBm) and 2.5 dB above them at fast_wcs_hot_low (runs/twotone.txt).
      - serious
      - The nonlinear currents of M1, M3 and M5 on the differential and common-mode half circuits, taken from small-signal runs of the whole LNA with the stated coupling and the bias amplifier's correction in them.
      - ``model_iip3_twotone`` at tt (model -1.10 against -0.88 dBm); runs/twotone.txt (``make twotone``, extracted): within 0.22 dB at tt and fast_wcs_hot_low at 0.9, 1.8 and 2.7 GHz, and 0.11 dB at fast_cold.
