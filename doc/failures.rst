@@ -183,3 +183,18 @@ Turn-on slowed by long pmos mirrors
 -----------------------------------
 
 Pmos mirrors of 2 um length at 1.25 uA/um, and level-shifter feeds 4 um long, put about 770 um2 of gate on pg, which EN holds at VDD while the core is off and which only the 25 uA of the reference then pulls down. The turn-on at slow_cold with the coil at 33.93 ohm grew to 529 ns against 500 ns (``enable`` bench, extracted). The mirrors are now 1 um long at 2.5 uA/um and the level-shifter feeds 2 um, about 190 um2, and the turn-on is 463 ns.
+
+Linearity on an unstated coupling
+---------------------------------
+
+The benches coupled the pins through 1 uF (ac, noise, sparam, compression), 100 pF (tran, enable) and 10 nF (twotone), and the datasheet stated 1 uF. The second-order products at a two-tone spacing see the pins' common-mode impedance, so the transistor IIP3 depended on the coupling: at 1.8 GHz and tt it was 0.0 dBm at 10 nF and is -0.9 dBm at 100 pF (``make twotone``, extracted), and on the core of the extracted review it moved from 3.7 to 6.9 dBm between 100 pF and 10 nF. With 1 uF the supply settled 82 us after EN, past the 500 ns turn-on row. Every bench now uses one stated coupling of 100 pF a pin, behind a balun whose centre tap is at ground, and the datasheet states both.
+
+Model IIP3 at the memoryless limit
+----------------------------------
+
+The model composed the blocks' dc transfers, so its IIP3 was that of a circuit without memory: 3.37 dBm at tt against the transistors' -0.88 dBm at 1.8 GHz, and at fast_cold its third-order fit nearly cancelled and gave a figure that depended on the polynomial's degree. The common-mode response at the spacing and at the second harmonics, where M1's second-order currents return, was missing. The model now computes IIP3 by the method of nonlinear currents with the whole LNA's small-signal responses, and agrees with the transistor two-tone runs within 0.22 dB at tt, fast_wcs_hot_low and fast_cold (runs/twotone.txt).
+
+Tone window inside its own bound
+--------------------------------
+
+The tran bench opened its fit window where the supply current's one-period average had entered the 1% band of the enabled operating point, so the row ``tran_settled`` compared a window that was inside 1% by construction. The window now opens 500 ns after EN, the turn-on bound, and holds 176 cycles of the tone to the end of the run. The worst supply error there is 0.28% (slow_cold, ``tran`` bench, extracted).
