@@ -221,7 +221,7 @@ def draw_iip3(run=TWOTONE_MODEL, record=TWOTONE_RECORD, target=DOC / "iip3.png")
         axis.plot(points[corner][0] / GHZ, points[corner][1], "o", color=colour,
                   label=f"{corner}, transistors")
     axis.axhline(value, color="black", linestyle="dashed", label=f"limit, at least {value:g} dBm")
-    axis.set_xlim(BAND_START / GHZ, BAND_STOP / GHZ)
+    axis.set_xlim(BAND_START / GHZ - 0.1, BAND_STOP / GHZ + 0.1)
     axis.set_xlabel("centre of the two tones (GHz)")
     axis.set_ylabel("IIP3 at the pins (dBm)")
     axis.grid(alpha=0.3)
