@@ -23,6 +23,10 @@ TABLE_STEP = 0.01
 FIT_DEGREES = (5, 7)
 # fits that disagree by more than this make the figure a bound
 FIT_AGREEMENT_DB = 1.0
+# a fit's first-order coefficients against the device's own gm, gds and gmb, which
+# the tables at reltol 1e-6 give within a few parts in a million
+FIRST_ORDER_TOLERANCE = 0.001
+SMALL_SIGNAL = ["gm", "gds", "gmb"]
 
 
 @dataclass(frozen=True)
@@ -200,6 +204,9 @@ def write_table_deck(directory, name, size, point):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "op",
+        "wrdata table_{0}_op.dat {1}".format(
+            name, " ".join(f"@n.xtable.n{model}[{parameter}]" for parameter in SMALL_SIGNAL)),
     ]
     sweep = (f"dc vtable_g {gate - TABLE_SPAN:.9f} {gate + TABLE_SPAN + TABLE_STEP / 2:.9f} {TABLE_STEP} "
              f"vtable_d {drain - TABLE_SPAN:.9f} {drain + TABLE_SPAN + TABLE_STEP / 2:.9f} {TABLE_STEP}")
@@ -232,6 +239,26 @@ def read_table_currents(directory, name, point, steps, bulks, fingers):
             offsets.append([g, d] + ([bulk] if device.variables == 3 else []))
             currents.append(i)
     return np.array(offsets), np.array(currents)
+
+
+def read_small_signal(directory, name, model, fingers):
+    """The whole device's gm, gds and gmb at its operating point, as the
+    simulator gives them for one finger."""
+    names = [f"@n.xtable.n{model}[{parameter}]" for parameter in SMALL_SIGNAL]
+    values = read_point(Path(directory) / f"table_{name}_op.dat", names)
+    return {parameter: fingers * float(values[column]) for parameter, column in zip(SMALL_SIGNAL, names)}
+
+
+def check_first_order(name, coefficients, small_signal, variables):
+    """A fit whose di/dvgs, di/dvds or di/dvbs differs from the simulator's own
+    gm, gds or gmb in sign or by more than the tolerance voids the model: the
+    table, its sign or its scale is wrong."""
+    for variable, parameter in enumerate(SMALL_SIGNAL[:variables]):
+        fitted, reported = coefficients[(variable,)], small_signal[parameter]
+        if reported <= 0 or abs(fitted / reported - 1) > FIRST_ORDER_TOLERANCE:
+            raise ModelError(f"the {name} device's fitted first-order coefficient in its "
+                             f"{['vgs', 'vds', 'vbs'][variable]} is {fitted:.6g}, its {parameter} "
+                             f"{reported:.6g}")
 
 
 def fit(offsets, currents, degree, span=TABLE_SPAN):
@@ -280,8 +307,11 @@ def analyse(directory, cells, top):
         simulate.run_written(directory, f"table_{name}")
         offsets, currents = read_table_currents(directory, name, points[name], steps, bulks,
                                                 sizes[name][1])
+        small_signal = read_small_signal(directory, name, sizes[name][0][0], sizes[name][1])
         for degree in FIT_DEGREES:
             coefficients[degree][name] = fit(offsets, currents, degree)
+            check_first_order(name, coefficients[degree][name], small_signal,
+                              DEVICES[name].variables)
 
     _, spacing = zip(*[read_nodes(directory / f"volterra_spacing_{name}.dat", probes, 3)
                        for name in DEVICES]) if DEVICES else ((), ())
