@@ -475,3 +475,40 @@ The review of the extracted core found linearity figures that depended on an uns
      - ``iip3`` at every corner, ``iip3_bound`` and ``iip3_fit_spread_db`` printed by the model bench.
 
 The EN falling edge has its own bench and row: after EN falls through half swing, the LNA's supply current is under 5 uA for good within 113 ns at every corner (``turnoff``, at most 500 ns, disable bench). While EN is low IREF sinks the reference's whole current to VSS (51.1 to 51.3 uA with the benches' reference, power_down bench). ``make touchstone`` writes the sparam bench's four-port at the six corners as Touchstone files, with the ports in the order INP, INN, OUTP, OUTN, and reads each back against the bench's Sdd11.
+
+The specification and the changed design (the stated coupling, the model's IIP3 with memory, the bounded mismatch margins) went to a reviewer who had no part in the change. The reviewer ran transistor two-tone runs at tt (1.8 and 2.7 GHz and with the coil at 0.5 ohm), fast_cold, fast_wcs_hot_low and slow_hot, and the model beside each, and the model agreed within 0.58 dB in every case (slow_hot: -2.56 against -1.98 dBm), the signs, the negative-frequency products and the mixing terms checking out. The turn-on, the bias loop, NF, S11, K and delta held at the stated coupling, also with 0.5 nH in series with each coupling cap. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - With the sign of the dc tables' drain current flipped in a copy of the model, its IIP3 at tt read -1.93 dBm against the transistors' -0.88 dBm, 1.05 dB apart, so ``model_iip3_twotone`` passed, while at fast_wcs_hot_low the slip moved the model from -2.96 to +0.54 dBm.
+     - moderate
+     - Each fitted first-order coefficient is held to the device's own gm, gds and gmb from the simulator, within 0.1%, in sign and size, and a miss stops the model (the fits agree within a few parts in a million). Unit tests write tables as the table deck does and recover known coefficients with their signs.
+     - The planted fault ``model_table_sign`` (the slip above), caught by ``iip3``; tests/test_model_intermodulation.py.
+   * - R19
+     - ``slow_least_mismatch`` misses: 32.0 mV (M2, 33.93 ohm) and 36.2 mV (the cascode-gate feed, 0.5 ohm) over 30 samples at slow_hot, bounded; 36.2 mV before the bound.
+     - serious
+     - Not fixed in this step; the cause is that of finding R15.
+     - ``slow_least_mismatch``, listed in signoff/pending with these figures.
+   * - R20
+     - The 4-sigma bound over-states the probe's error: a -4.16 mV threshold draw on the M1 probe lowers its margin by 1.79 mV at the crossing. The rows judge the least of 30 fixed-seed samples, while the least bounded margin's mean less 3 sigma at fast_wcs_hot_low with 33.93 ohm is 46.7 mV (mean 84.5 mV, sigma 12.6 mV).
+     - moderate
+     - The bound is kept, as it errs on the safe side. The rows keep the specification's form for mismatch, every sample of a fixed-seed set, and the mean less 3 sigma is recorded here and not judged; the README says the rows judge the samples, not a population statistic.
+     - ``crossing_least_mismatch``: 59.0 mV least of 30 samples.
+   * - R21
+     - runs/twotone.txt and runs/compression.txt were recorded before the coupling changed.
+     - minor
+     - Both rerun at the stated coupling.
+     - ``make twotone`` and ``make compression``.
+   * - R22
+     - With the balun's centre tap floating, the transistor IIP3 at tt and 1.8 GHz falls from -0.88 to -1.65 dBm, and the model follows (-1.10 to -1.81 dBm). A 1 nH tap inductance changes nothing.
+     - note
+     - The datasheet states that IIP3 holds with the source's common mode shorted behind the coupling, as a grounded centre tap does, and gives the reviewer's floating-tap figure beside it.
+     - the reviewer's runs, on a copy of the fixture with the tap floating (``signoff sim runs/twotone.toml twotone --corner tt --at center=1.8e9``).
