@@ -67,7 +67,7 @@ The choke is one parameter (`choke_inductance`, 27 nH) of the coil model, whose 
 
 The whole bias draws 0.59 mA at tt, the reference's 50 uA included (`op` bench, extracted). The pmos mirrors are 1 um long, so that pg, which EN holds at VDD while the core is off, falls fast once EN rises: with 2 um mirrors the worst turn-on was 529 ns, and it is 463 ns now (`enable` bench, slow_cold, 33.93 ohm, extracted). The level shifters' feeds are 2 um long for their match, because it sets VBN through the followers and set most of I1's spread before. I1 spreads by sigma 3.05% of its mean over 30 mismatch samples at fast_wcs_hot_low, against 3.2% before, and the replica of eight fingers is the largest part of it (row `crossing_i1_spread`, extracted).
 
-Every device that sets a bias is saturated by at least 56 mV at every corner and at both ends of the coil range, the cascode copy and the VCAS feed among them (op bench, rows `headroom_*` and `crossing_*`, extracted). The VCAS feed is the tightest part. VCAS sits within 0.19 V of a 1.14 V supply at ss, so the feed runs deep in weak inversion, where its Vdsat is about 0.13 V at 85 C, and M1 with the coil at 33.93 ohm and the feed share about 115 mV at slow_hot. xrtop adds a current that grows with the room between VCAS and VDD, which raises XP at ff and at 1.26 V, where M1 needs it, more than at ss and 1.14 V, where the feed has none to spare. It makes VCAS follow the supply by about a quarter of the supply's change. Two cases fall short and are listed in signoff/pending: the worst of 30 mismatch samples at slow_hot (36 mV, row `slow_least_mismatch`), and M1 at ss or tt with bcs passives at 1.14 V and 33.93 ohm (35 to 49 mV, `make crossings`), because the rppd under the VCAS diode carries a current that IREF fixes.
+Every device that sets a bias is saturated by at least 56 mV at every corner and at both ends of the coil range, the cascode copy and the VCAS feed among them (op bench, rows `headroom_*` and `crossing_*`, extracted). The VCAS feed is the tightest part. VCAS sits within 0.19 V of a 1.14 V supply at ss, so the feed runs deep in weak inversion, where its Vdsat is about 0.13 V at 85 C, and M1 with the coil at 33.93 ohm and the feed share about 115 mV at slow_hot. xrtop adds a current that grows with the room between VCAS and VDD, which raises XP at ff and at 1.26 V, where M1 needs it, more than at ss and 1.14 V, where the feed has none to spare. It makes VCAS follow the supply by about a quarter of the supply's change. Two cases fall short and are listed in signoff/pending: the worst of 30 mismatch samples at slow_hot (32 mV less the probe's bound, row `slow_least_mismatch`), and M1 at ss or tt with bcs passives at 1.14 V and 33.93 ohm (35 to 49 mV, `make crossings`), because the rppd under the VCAS diode carries a current that IREF fixes.
 
 The amplifier's loop is opened at xro for the `loop` bench, which measures its loop gain on the extracted core by double injection, with the path through M1, the pins and the sense resistors closed. That path is positive feedback, with a gain near 0.5 at 34 ohm of coil, estimated from gm1 and the coil's resistance. A trial with the amplifier at half its current latched the bias at fast_cold with the coil at 33.93 ohm, I1 more than doubled (schematic), so the amplifier keeps its currents and its tail ratio of 4/3, at which I1 moves by at most 1.1% over the coil range (`i1_coil`, extracted). The bias also latches at fast_cold with a coil of 55 ohm, past the coil range (design review finding R17).
 
@@ -97,7 +97,7 @@ The core is handed over with a LEF abstract, which layout/abstract.py writes fro
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on this tree, as `bash .ci/run` runs it. The bench of each row is named in the last column, and the drawn core is extracted by Magic (capacitance only) at every corner and mismatch sample. The six corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs), fast_hot (ff, 1.26 V, 85 C, bcs) and fast_wcs_hot_low (ff, 1.14 V, 85 C, wcs passives), the crossing where the load drop is largest. The mismatch rows run eight fixed-seed samples at tt, and the cascode's headroom row thirty at the crossing.
+The figures below come from `signoff run signoff/lna.toml` on this tree, as `bash .ci/run` runs it. The bench of each row is named in the last column, and the drawn core is extracted by Magic (capacitance only) at every corner and mismatch sample. The six corners are tt (1.20 V, 27 C), slow_cold (ss, 1.14 V, -40 C, wcs passives), slow_hot (ss, 1.14 V, 85 C, wcs), fast_cold (ff, 1.26 V, -40 C, bcs), fast_hot (ff, 1.26 V, 85 C, bcs) and fast_wcs_hot_low (ff, 1.14 V, 85 C, wcs passives), the crossing where the load drop is largest. The mismatch rows run eight fixed-seed samples at tt, and the headroom rows thirty at the crossing and at slow_hot. Every sample must meet its row; no population statistic is judged. The headroom rows over mismatch take each margin less 4 sigma of its probe's own threshold draw (from 0.8 mV for the VCAS feed to 14.1 mV for the one-finger M5 replica), because the probes copy the device's terminal voltages but not its draw (`op` bench).
 
 | Row | Limit | Typical | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
@@ -119,14 +119,18 @@ The figures below come from `signoff run signoff/lna.toml` on this tree, as `bas
 | Gain and NF with the coil at 0.5 ohm | at least 12 dB, at most 4.0 dB | 20.8 dB, 2.89 dB | 20.3 dB, 3.43 dB (fast_hot) | extracted | ac, noise |
 | Least Vds - Vdsat of a device that must stay saturated, both coil ends | at least 50 mV | 79 mV | 56 mV (slow_hot, the VCAS feed) | extracted | op |
 | M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 89 / 164 mV (fast_wcs_hot_low) | extracted | op |
-| M3 and least Vds - Vdsat at the crossing, 30 mismatch samples, both coil ends | at least 50 mV | | 109 / 63 mV (fast_wcs_hot_low) | extracted | op |
-| Least Vds - Vdsat at slow_hot, 30 mismatch samples, both coil ends | at least 50 mV | | 36 mV, missed (M1 at 33.93 ohm; the VCAS feed 37 mV) | extracted | op |
+| M3 and least Vds - Vdsat at the crossing, 30 mismatch samples, both coil ends, less the probes' bounds | at least 50 mV | | 102 / 59 mV (fast_wcs_hot_low) | extracted | op |
+| Least Vds - Vdsat at slow_hot, 30 mismatch samples, both coil ends, less the probes' bounds | at least 50 mV | | 32 mV, missed (M2 at 33.93 ohm; the VCAS feed 36 mV) | extracted | op |
 | I1 spread at the crossing, 30 mismatch samples, sigma over mean | at most 3.2% | | 3.05% (0.5 ohm), 2.94% (33.93 ohm) | extracted | op |
 | Bias loop phase margin / gain margin, both coil ends | at least 45 degrees / 10 dB | 54.7 degrees / 13.6 dB | 48.7 degrees / 11.8 dB (fast_cold) | extracted | loop |
 | Bias loop phase margin / gain margin, 8 mismatch samples at tt | at least 45 degrees / 10 dB | | 54.4 degrees / 13.4 dB | extracted | loop |
 | Power-down supply current | at most 5 uA | 0.06 uA | 2.05 uA (fast_hot) | extracted | power_down |
+| Turn-off, EN falling to supply under 5 uA, both coil ends | at most 500 ns | 82 ns | 113 ns (fast_wcs_hot_low) | extracted | disable |
+| Supply current in the tran window against the operating point | within 1% | 0.03% | 0.28% (slow_cold) | extracted | tran |
 | Wiring asymmetry of the paired RF nets | at most 3% | 0.21% | | extracted | symmetry |
-| IIP3, two tones near 1.8 GHz | at least -12 dBm | 3.4 dBm | -0.4 dBm (fast_wcs_hot_low) | model | model |
+| IIP3, two tones near 1.8 GHz | at least -12 dBm | -1.1 dBm | -3.0 dBm (fast_wcs_hot_low) | model | model |
+| IIP3 near 0.9 / 2.7 GHz | at least -12 dBm | 0.7 / -1.7 dBm | -1.7 / -2.9 dBm (fast_wcs_hot_low) | model | model |
+| Model IIP3 against a transistor two-tone run, 1.8 GHz | within 1.5 dB | 0.22 dB | | model against extracted | model_twotone |
 | Input 1 dB compression point (reported) | | -12.2 dBm | -15.0 dBm (fast_wcs_hot_low) | model | model |
 | Model NF error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.014 dB | 0.015 dB (fast_wcs_hot_low) | model against extracted | model |
 | Model gain error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.001 dB | 0.001 dB (slow_hot) | model against extracted | model |
@@ -142,7 +146,7 @@ The supply power includes the 50 uA reference. The operating point at tt is I1 =
 
 The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (463 ns at slow_cold) and shortest at 0.5 ohm. The tran bench fits its tone and averages its supply over a window that opens 500 ns after EN crosses half swing, the turn-on bound, and holds 176 cycles of 1.8 GHz to the end of the 600 ns run. The window does not depend on the settling, so the row `tran_settled` (supply current within 1% of the enabled operating point) can fail: a bias still 2% off at the bound reads 2%. The worst is 0.28% (slow_cold, `tran` bench, extracted).
 
-The linearity of the extracted core at tt is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 2.0, 0.0 and -0.6 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.4 dBm, which is the memoryless limit. A single 1.8 GHz tone is compressed by 1 dB at -12.0 dBm available at the pins, where the differential output is -0.4 dBV peak (0.96 V), against the model's -12.2 dBm. The model's IIP3 keeps 11.6 dB over its row at the worst corner (fast_wcs_hot_low).
+The linearity of the extracted core is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm and the stated coupling. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 0.9, -0.9 and -1.5 dBm at 0.9, 1.8 and 2.7 GHz at tt, and -1.8, -2.9 and -2.8 dBm at fast_wcs_hot_low, on the worse side. The model's IIP3 with memory lies within 0.22 dB of each, and of fast_cold at 1.8 GHz. COMPRESSION_SENTENCE The model's IIP3 keeps 9.0 dB over its row at the worst corner (fast_wcs_hot_low).
 
 Open items, unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
 
@@ -224,11 +228,11 @@ The model bench prints the figures below, and writes model_nf.dat (model and tra
 
 The half circuit stands for the amplifier only while both sides are equal, which the row model_symmetry checks. The planted fault tests/faults/cross_coupling_cap_small.patch draws one cross-coupling cap a decade small in the schematic, which the layout follows, and that row catches it.
 
-The model is memoryless in its large-signal part, so its IIP3 is the low-frequency limit. The transistor two-tone runs of `make twotone` (runs/twotone.txt, extracted, tt) give 2.0, 0.0 and -0.6 dBm at 0.9, 1.8 and 2.7 GHz on the worse side, against the model's 3.4 dBm, which stands 3.3 dB above the transistors at 1.8 GHz. The design review (doc/design_review.rst, section "System model") gives the figures.
+The memoryless composition reads 4.3 dB above the transistors at tt and 1.8 GHz (3.37 against -0.88 dBm), because the second-order currents of M1 and M3 return through the common mode at the spacing and at the second harmonics and mix with the fundamental again, which a dc transfer cannot hold. The model with memory takes that path from the whole LNA's small-signal responses, and its figures are recorded beside the transistors' in runs/twotone.txt. The design review (doc/design_review.rst, section "Linearity with memory and one stated coupling") gives the review of this part.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/lna.toml` ends SIGNOFF OPEN, and is therefore not signed off, for two listed items. The row `slow_least_mismatch` is missed (36 mV in the worst of 30 samples at slow_hot against 50 mV), and one planted fault is a listed miss: the cross-coupling slip against the gain row no longer fails that row, since the gain has grown, and the noise row catches the same slip. The two bleeder benefit rows in signoff/pending are stretch rows, printed as missed, that gate nothing, and the own item `crossing_slow_bcs` records M1's shortfall at the crossings with bcs passives, which no sign-off row runs.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, the IHP SG13G2 kit under $PDK_ROOT and Python 3 with numpy, scipy, matplotlib, pytest and scikit-rf. KLayout and the kit's PCells draw the core, and signoff runs Magic and netgen for extraction and LVS. Only a run whose last line is SIGNOFF PASS is signed off. `signoff run signoff/lna_core.toml` ends SIGNOFF PASS. `signoff run signoff/lna.toml` ends SIGNOFF OPEN, and is therefore not signed off, for two listed items. The row `slow_least_mismatch` is missed (32 mV in the worst of 30 samples at slow_hot against 50 mV, less the probe's bound), and one planted fault is a listed miss: the cross-coupling slip against the gain row no longer fails that row, since the gain has grown, and the noise row catches the same slip. The two bleeder benefit rows in signoff/pending are stretch rows, printed as missed, that gate nothing, and the own item `crossing_slow_bcs` records M1's shortfall at the crossings with bcs passives, which no sign-off row runs.
 
 | Command | What it does |
 |---|---|
@@ -236,13 +240,14 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | `make layout` | draws the core into build/gds/lna_core.gds |
 | `make layout-png` | renders doc/lna_core_layout.png from the GDS |
 | `make lef` | writes the LEF abstract of the core into build/lef/lna_core.lef |
-| `make check` | runs the tests, then `signoff run` on every configuration in signoff/, as CI does |
+| `make check` | runs the tests, then `signoff run` on every configuration in signoff/ and `make touchstone`, as CI does |
 | `make test` | runs the measurement tests only |
 | `make crossings` | runs the op, ac, noise and sparam benches at the corner crossings and records them in runs/crossings.txt |
 | `make breakdown` | splits F - 1 at the pins by block at tt and fast_hot and records it in runs/noise_breakdown.txt |
 | `make plots` | runs the ac, noise, sparam and model benches at the five corners of the specification, records them in runs/plots.txt and draws the datasheet's plots into doc/ |
 | `make sweep` | runs 25 bleeder, load and choke variants on copies of the schematic under build/sweep, with mismatch at the crossing, and records them with the chosen point in runs/sweep.txt |
-| `make twotone` | runs the two-tone bench on the extracted core at tt and records the fitted lines and the IIP3 beside the model's IIP3 and compression point in runs/twotone.txt |
+| `make twotone` | runs the two-tone bench on the extracted core at tt and fast_wcs_hot_low at 0.9, 1.8 and 2.7 GHz and at fast_cold at 1.8 GHz, and records the fitted lines at tt and every IIP3 beside the model's in runs/twotone.txt |
+| `make touchstone` | writes the sparam bench's four-port on the extracted core at the six corners into build/touchstone/lna_CORNER.s4p (ports INP, INN, OUTP, OUTN, 50 ohm each) and reads each back against the bench's Sdd11 |
 | `make compression` | steps a 1.8 GHz tone from -35 to 0 dBm on the extracted core at tt and records the input 1 dB compression point and the output level there beside the model's in runs/compression.txt |
 
 `bash .ci/run` installs the packages, runs `make check`, and prints signoff/pending and its own run time.
