@@ -146,7 +146,7 @@ The supply power includes the 50 uA reference. The operating point at tt is I1 =
 
 The turn-on bound of 500 ns is the project's own. A TDD receiver enables its LNA after the switch from transmit to receive, and LTE frame structure type 2 leaves an offset of 624 Ts, about 20 us, for that switch (3GPP TS 36.211, section 8.1, "Uplink-downlink frame timing"). 500 ns keeps the LNA to a small part of it beside the synthesizer and gain control. Turn-on is set by about 100 ns of bias start-up, which the gate lines of the reference mirrors and the bias amplifier's slewing take, then by the 20 kohm gate feeds against the coupling caps and by the sense filter. The path through M1 and the pins' level is positive feedback with a gain near 0.5 at 34 ohm of coil, which stretches these time constants by about two, so the turn-on is longest with the coil at 33.93 ohm (463 ns at slow_cold) and shortest at 0.5 ohm. The tran bench fits its tone and averages its supply over a window that opens 500 ns after EN crosses half swing, the turn-on bound, and holds 176 cycles of 1.8 GHz to the end of the 600 ns run. The window does not depend on the settling, so the row `tran_settled` (supply current within 1% of the enabled operating point) can fail: a bias still 2% off at the bound reads 2%. The worst is 0.28% (slow_cold, `tran` bench, extracted).
 
-The linearity of the extracted core is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm and the stated coupling. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 0.9, -0.9 and -1.5 dBm at 0.9, 1.8 and 2.7 GHz at tt, and -1.8, -2.9 and -2.8 dBm at fast_wcs_hot_low, on the worse side. The model's IIP3 with memory lies within 0.22 dB of each, and of fast_cold at 1.8 GHz. COMPRESSION_SENTENCE The model's IIP3 keeps 9.0 dB over its row at the worst corner (fast_wcs_hot_low).
+The linearity of the extracted core is recorded in runs/twotone.txt (`make twotone`) and runs/compression.txt (`make compression`), with powers available at the pins from 100 ohm and the stated coupling. Two tones of -35 dBm each, 5 MHz apart, give an IIP3 of 0.9, -0.9 and -1.5 dBm at 0.9, 1.8 and 2.7 GHz at tt, and -1.8, -2.9 and -2.8 dBm at fast_wcs_hot_low, on the worse side. The model's IIP3 with memory lies within 0.22 dB of each, and of fast_cold at 1.8 GHz. A single 1.8 GHz tone is compressed by 1 dB at -12.0 dBm available at the pins, where the differential output is -0.45 dBV peak (0.95 V), against the model's -12.2 dBm. The model's IIP3 keeps 9.0 dB over its row at the worst corner (fast_wcs_hot_low).
 
 Open items, unmet rows and parts not yet built are listed in signoff/pending, which CI prints.
 
