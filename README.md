@@ -103,27 +103,27 @@ The figures below come from `signoff run signoff/lna.toml` on this tree, as `bas
 |---|---|---|---|---|---|
 | Gain, least from 0.7 to 2.7 GHz | at least 12 dB | 20.6 dB | 19.0 dB (fast_cold) | extracted | ac |
 | Gain at 0.7 / 1.8 / 2.7 GHz | | 22.2 / 21.5 / 20.6 dB | 20.0 / 19.6 / 19.0 dB (fast_cold) | extracted | ac |
-| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 2.95 dB | 3.50 dB (fast_hot) | extracted | noise |
-| NF at 0.9 / 1.8 / 2.7 GHz | | 2.77 / 2.68 / 2.95 dB | 3.26 / 3.18 / 3.50 dB (fast_hot) | extracted | noise |
-| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -10.3 dB | -9.6 dB (fast_cold) | extracted | sparam |
+| NF, most from 0.9 to 2.7 GHz | at most 4.0 dB | 2.95 dB | 3.51 dB (fast_hot) | extracted | noise |
+| NF at 0.9 / 1.8 / 2.7 GHz | | 2.77 / 2.69 / 2.95 dB | 3.26 / 3.19 / 3.51 dB (fast_hot) | extracted | noise |
+| Differential S11, most from 0.7 to 2.7 GHz | at most -8 dB | -10.2 dB | -9.5 dB (fast_cold) | extracted | sparam |
 | Rollett K, least from 10 MHz to 10 GHz | above 1 | 45 | 26 (fast_wcs_hot_low) | extracted | sparam |
-| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.51 | 0.53 (fast_wcs_hot_low) | extracted | sparam |
-| Supply power, typical corner | at most 10 mW | 4.41 mW | | extracted | tran |
+| \|delta\|, most from 10 MHz to 10 GHz | below 1 | 0.75 | 0.79 (fast_wcs_hot_low) | extracted | sparam |
+| Supply power, typical corner | at most 10 mW | 4.42 mW | | extracted | tran |
 | 1.8 GHz tone gain after EN rises | at least 12 dB | 21.5 dB | 19.6 dB (fast_cold) | extracted | tran |
 | Turn-on, EN to supply within 1%, coil at 33.93 / 0.5 ohm | at most 500 ns | 380 / 275 ns | 463 / 347 ns (slow_cold) | extracted | enable |
 | Gain, 8 mismatch samples at tt | at least 12 dB | | 20.2 dB | extracted | ac |
 | NF, 8 mismatch samples at tt | at most 4.0 dB | | 3.03 dB | extracted | noise |
-| S11, 8 mismatch samples at tt | at most -8 dB | | -10.1 dB | extracted | sparam |
+| S11, 8 mismatch samples at tt | at most -8 dB | | -10.0 dB | extracted | sparam |
 | Rollett K, 8 mismatch samples at tt | above 1 | | 41 | extracted | sparam |
-| I1 against its value at 33.93 ohm, coil at 0.5 ohm | within 10% | +0.40% | +1.07% (slow_hot), -1.02% (fast_cold) | extracted | op |
+| I1 against its value at 33.93 ohm, coil at 0.5 ohm | within 10% | +0.24% | +1.07% (slow_hot), -1.02% (fast_cold) | extracted | op |
 | Gain and NF with the coil at 0.5 ohm | at least 12 dB, at most 4.0 dB | 20.8 dB, 2.89 dB | 20.3 dB, 3.43 dB (fast_hot) | extracted | ac, noise |
 | Least Vds - Vdsat of a device that must stay saturated, both coil ends | at least 50 mV | 79 mV | 56 mV (slow_hot, the VCAS feed) | extracted | op |
 | M1 and M3 Vds - Vdsat at the crossing | at least 50 mV | | 89 / 164 mV (fast_wcs_hot_low) | extracted | op |
 | M3 and least Vds - Vdsat at the crossing, 30 mismatch samples, both coil ends, less the probes' bounds | at least 50 mV | | 102 / 59 mV (fast_wcs_hot_low) | extracted | op |
 | Least Vds - Vdsat at slow_hot, 30 mismatch samples, both coil ends, less the probes' bounds | at least 50 mV | | 32 mV, missed (M2 at 33.93 ohm; the VCAS feed 36 mV) | extracted | op |
 | I1 spread at the crossing, 30 mismatch samples, sigma over mean | at most 3.2% | | 3.05% (0.5 ohm), 2.94% (33.93 ohm) | extracted | op |
-| Bias loop phase margin / gain margin, both coil ends | at least 45 degrees / 10 dB | 54.7 degrees / 13.6 dB | 48.7 degrees / 11.8 dB (fast_cold) | extracted | loop |
-| Bias loop phase margin / gain margin, 8 mismatch samples at tt | at least 45 degrees / 10 dB | | 54.4 degrees / 13.4 dB | extracted | loop |
+| Bias loop phase margin / gain margin, both coil ends | at least 45 degrees / 10 dB | 55.2 degrees / 13.5 dB | 49.3 degrees (fast_hot) / 11.7 dB (fast_cold) | extracted | loop |
+| Bias loop phase margin / gain margin, 8 mismatch samples at tt | at least 45 degrees / 10 dB | | 54.9 degrees / 13.2 dB | extracted | loop |
 | Power-down supply current | at most 5 uA | 0.06 uA | 2.05 uA (fast_hot) | extracted | power_down |
 | Turn-off, EN falling to supply under 5 uA, both coil ends | at most 500 ns | 82 ns | 113 ns (fast_wcs_hot_low) | extracted | disable |
 | Supply current in the tran window against the operating point | within 1% | 0.03% | 0.28% (slow_cold) | extracted | tran |
@@ -132,15 +132,15 @@ The figures below come from `signoff run signoff/lna.toml` on this tree, as `bas
 | IIP3 near 0.9 / 2.7 GHz | at least -12 dBm | 0.7 / -1.7 dBm | -1.7 / -2.9 dBm (fast_wcs_hot_low) | model | model |
 | Model IIP3 against a transistor two-tone run, 1.8 GHz | within 1.5 dB | 0.22 dB | | model against extracted | model_twotone |
 | Input 1 dB compression point (reported) | | -12.2 dBm | -15.0 dBm (fast_wcs_hot_low) | model | model |
-| Model NF error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.014 dB | 0.015 dB (fast_wcs_hot_low) | model against extracted | model |
+| Model NF error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.021 dB | 0.024 dB (fast_wcs_hot_low) | model against extracted | model |
 | Model gain error, 0.7 to 2.7 GHz | at most 0.5 dB | 0.001 dB | 0.001 dB (slow_hot) | model against extracted | model |
 | Difference between the two sides' half circuits | at most 0.2 dB | 0.0002 dB | 0.0003 dB (fast_hot) | model | model |
 | Composed dc transfer against the small-signal gain | at most 2 dB | 1.21 dB | 1.90 dB (fast_wcs_hot_low) | model | model |
 | NF reduction by the bleeder gate coupling at 2.7 GHz (stretch) | at least 0.7 dB | 0.20 dB, missed | 0.15 dB (slow_cold) | extracted | bleeder |
-| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 2.97 dB, met | | extracted | noise |
+| NF, most from 0.7 to 2.7 GHz (stretch) | at most 3.0 dB | 2.96 dB, met | | extracted | noise |
 | Core area (reported) | | 57,019 um2 | | extracted | lvs |
 
-The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.55 mA, I5 = 0.80 mA and IL = 0.75 mA per side, with XP at 0.31 V and the outputs at 0.87 V. Over the corners I1 runs from 1.44 mA (slow_cold) to 1.66 mA (fast_cold) and IL from 0.69 to 0.80 mA, because I5 follows the fast corners too (`op` bench). The tran window holds the supply current within 0.42% of the enabled operating point at every corner (row `tran_settled`). The core grew from 45,993 to 57,019 um2 with the new devices of the bias.
+The supply power includes the 50 uA reference. The operating point at tt is I1 = 1.55 mA, I5 = 0.80 mA and IL = 0.75 mA per side, with XP at 0.31 V and the outputs at 0.87 V. Over the corners I1 runs from 1.44 mA (slow_cold) to 1.66 mA (fast_cold) and IL from 0.69 to 0.80 mA, because I5 follows the fast corners too (`op` bench). The tran window, which opens 500 ns after EN, holds the supply current within 0.28% of the enabled operating point at every corner (row `tran_settled`). The core grew from 45,993 to 57,019 um2 with the new devices of the bias.
 
 `make crossings` runs the op, ac, noise and sparam benches on the extracted core at seven crossings, with the coil at both ends of its range, recorded in runs/crossings.txt: ff at 1.14 V and 85 C with wcs and with bcs passives, ff at 1.26 V and 85 C with wcs passives, ss at 1.26 V and -40 C with bcs passives, ss at 1.14 V with bcs passives at 85 C and at -40 C, and tt at 1.14 V with bcs passives. The binding rows hold at every crossing: the worst NF is 3.61 dB (ss, 1.14 V, 85 C, bcs), the least gain 18.4 dB (ss, 1.14 V, -40 C, bcs) and the worst S11 -10.0 dB (ss, 1.26 V, -40 C). M1 with the coil at 33.93 ohm falls short at the three crossings of a 1.14 V supply with bcs passives and slow or typical devices, with 35, 38 and 49 mV, which signoff/pending lists (`crossing_slow_bcs`). The stretch row on the NF over the band applies at tt only.
 
