@@ -65,7 +65,7 @@ def main():
     )
 
     memoryless, memoryless_spread = distortion.iip3_dbm(emf, output, offset)
-    with_memory, _, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
+    with_memory, table_error, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
                                                  simulate.ROOT / "circuits" / "lna.spice")
     iip3 = {centre: intermodulation.judged(by_degree) for centre, by_degree in with_memory}
     np.savetxt(
@@ -87,6 +87,7 @@ def main():
         "iip3_fit_spread_db": iip3[BAND_CENTER][2],
         "iip3_0g9_dbm": iip3[NOISE_BAND_START][0],
         "iip3_2g7_dbm": iip3[BAND_STOP][0],
+        "table_first_order_error": table_error,
         "iip3_memoryless_dbm": memoryless,
         "iip3_memoryless_spread_db": memoryless_spread,
         "p1db_dbm": distortion.p1db_dbm(emf, output, offset),

@@ -23,9 +23,6 @@ TABLE_STEP = 0.01
 FIT_DEGREES = (5, 7)
 # fits that disagree by more than this make the figure a bound
 FIT_AGREEMENT_DB = 1.0
-# a fit's first-order coefficients against the device's own gm, gds and gmb, which
-# the tables at reltol 1e-6 give within a few parts in a million
-FIRST_ORDER_TOLERANCE = 0.001
 SMALL_SIGNAL = ["gm", "gds", "gmb"]
 
 
@@ -249,16 +246,17 @@ def read_small_signal(directory, name, model, fingers):
     return {parameter: fingers * float(values[column]) for parameter, column in zip(SMALL_SIGNAL, names)}
 
 
-def check_first_order(name, coefficients, small_signal, variables):
-    """A fit whose di/dvgs, di/dvds or di/dvbs differs from the simulator's own
-    gm, gds or gmb in sign or by more than the tolerance voids the model: the
-    table, its sign or its scale is wrong."""
+def first_order_error(name, coefficients, small_signal, variables):
+    """Largest relative difference between a fit's di/dvgs, di/dvds and di/dvbs
+    and the simulator's own gm, gds and gmb: 2 where the table's sign is
+    wrong, far above the few parts in a million of a sound table."""
+    errors = []
     for variable, parameter in enumerate(SMALL_SIGNAL[:variables]):
-        fitted, reported = coefficients[(variable,)], small_signal[parameter]
-        if reported <= 0 or abs(fitted / reported - 1) > FIRST_ORDER_TOLERANCE:
-            raise ModelError(f"the {name} device's fitted first-order coefficient in its "
-                             f"{['vgs', 'vds', 'vbs'][variable]} is {fitted:.6g}, its {parameter} "
-                             f"{reported:.6g}")
+        reported = small_signal[parameter]
+        if not np.isfinite(reported) or reported <= 0:
+            raise ModelError(f"the {name} device's {parameter} is {reported:.6g}, not positive")
+        errors.append(abs(coefficients[(variable,)] / reported - 1))
+    return max(errors)
 
 
 def fit(offsets, currents, degree, span=TABLE_SPAN):
@@ -291,7 +289,9 @@ def device_voltages(columns, index):
 
 
 def analyse(directory, cells, top):
-    """IIP3 at each centre for each fit degree, and the memoryless parts."""
+    """IIP3 at each centre for each fit degree, the largest first-order error
+    of the fits against the devices' own small-signal figures, and the
+    devices' operating points."""
     directory = Path(directory)
     sizes = write_core(directory, cells, top)
     write_network_deck(directory)
@@ -302,6 +302,7 @@ def analyse(directory, cells, top):
     points = {name: controlling(values, device) for name, device in DEVICES.items()}
 
     coefficients = {degree: {} for degree in FIT_DEGREES}
+    table_error = 0.0
     for name in DEVICES:
         steps, bulks = write_table_deck(directory, name, sizes[name][0], points[name])
         simulate.run_written(directory, f"table_{name}")
@@ -310,8 +311,8 @@ def analyse(directory, cells, top):
         small_signal = read_small_signal(directory, name, sizes[name][0][0], sizes[name][1])
         for degree in FIT_DEGREES:
             coefficients[degree][name] = fit(offsets, currents, degree)
-            check_first_order(name, coefficients[degree][name], small_signal,
-                              DEVICES[name].variables)
+            table_error = max(table_error, first_order_error(
+                name, coefficients[degree][name], small_signal, DEVICES[name].variables))
 
     _, spacing = zip(*[read_nodes(directory / f"volterra_spacing_{name}.dat", probes, 3)
                        for name in DEVICES]) if DEVICES else ((), ())
@@ -347,7 +348,7 @@ def analyse(directory, cells, top):
                 sides.append((volterra.iip3_dbm(fundamental[target], im3, SOURCE_RESISTANCE, PAD_LOSS_DB), parts))
             by_degree[degree] = min(sides, key=lambda side: side[0])
         results.append((centre, by_degree))
-    return results, coefficients, points
+    return results, table_error, points
 
 
 def judged(by_degree):

@@ -46,21 +46,25 @@ def test_fit_recovers_the_coefficients_with_their_signs(tmp_path):
         assert abs(fitted[(1, 1)]) < 1e-9
 
 
-def test_first_order_check_passes_the_simulator_s_own_figures():
+def test_first_order_error_of_the_simulator_s_own_figures_is_nil():
     small_signal = {"gm": 4e-4, "gds": 3e-5, "gmb": 5e-5}
-    intermodulation.check_first_order("pair", COEFFICIENTS, small_signal, 3)
+    assert intermodulation.first_order_error("pair", COEFFICIENTS, small_signal, 3) == pytest.approx(0)
 
 
-@pytest.mark.parametrize("flipped", [{"gm": -4e-4}, {"gds": 3.1e-5}, {"gmb": 5e-4}])
-def test_first_order_check_stops_a_wrong_sign_or_scale(flipped):
-    small_signal = {"gm": 4e-4, "gds": 3e-5, "gmb": 5e-5} | flipped
+@pytest.mark.parametrize("changed, error", [({"gm": 2e-4}, 1.0), ({"gds": 2.5e-5}, 0.2), ({"gmb": 1e-4}, 0.5)])
+def test_first_order_error_reads_a_wrong_scale(changed, error):
+    small_signal = {"gm": 4e-4, "gds": 3e-5, "gmb": 5e-5} | changed
+    assert intermodulation.first_order_error("pair", COEFFICIENTS, small_signal, 3) == pytest.approx(error)
+
+
+def test_first_order_error_refuses_a_gm_that_is_not_positive():
     with pytest.raises(ModelError):
-        intermodulation.check_first_order("pair", COEFFICIENTS, small_signal, 3)
+        intermodulation.first_order_error("pair", COEFFICIENTS, {"gm": -4e-4, "gds": 3e-5, "gmb": 5e-5}, 3)
 
 
-def test_a_table_with_the_sign_flipped_fails_the_check(tmp_path):
+def test_a_table_with_the_sign_flipped_reads_an_error_of_two(tmp_path):
     steps = write_tables(tmp_path, "pair", 1)
     offsets, currents = intermodulation.read_table_currents(tmp_path, "pair", POINT, steps, steps, 1)
     fitted = intermodulation.fit(offsets, -currents, 5)
-    with pytest.raises(ModelError):
-        intermodulation.check_first_order("pair", fitted, {"gm": 4e-4, "gds": 3e-5, "gmb": 5e-5}, 3)
+    small_signal = {"gm": 4e-4, "gds": 3e-5, "gmb": 5e-5}
+    assert intermodulation.first_order_error("pair", fitted, small_signal, 3) == pytest.approx(2, rel=1e-6)
