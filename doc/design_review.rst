@@ -490,8 +490,8 @@ The specification and the changed design (the stated coupling, the model's IIP3 
    * - R18
      - With the sign of the dc tables' drain current flipped in a copy of the model, its IIP3 at tt read -1.93 dBm against the transistors' -0.88 dBm, 1.05 dB apart, so ``model_iip3_twotone`` passed, while at fast_wcs_hot_low the slip moved the model from -2.96 to +0.54 dBm.
      - moderate
-     - Each fitted first-order coefficient is held to the device's own gm, gds and gmb from the simulator, within 0.1%, in sign and size, and a miss stops the model (the fits agree within a few parts in a million). Unit tests write tables as the table deck does and recover known coefficients with their signs.
-     - The planted fault ``model_table_sign`` (the slip above), caught by ``iip3``; tests/test_model_intermodulation.py.
+     - The model prints the largest relative difference between each fit's first-order coefficients and the device's own gm, gds and gmb from the simulator (``table_first_order_error``), and the row ``model_tables`` holds it at 0.001. A sound table gives a few parts in a million, and the slip gives 2. Unit tests write tables as the table deck does and recover known coefficients with their signs.
+     - ``model_tables`` at every corner; the planted fault ``model_table_sign`` (the slip above), caught by ``model_tables``; tests/test_model_intermodulation.py.
    * - R19
      - ``slow_least_mismatch`` misses: 32.0 mV (M2, 33.93 ohm) and 36.2 mV (the cascode-gate feed, 0.5 ohm) over 30 samples at slow_hot, bounded; 36.2 mV before the bound.
      - serious

@@ -204,7 +204,7 @@ The IIP3 with memory (model/volterra.py, model/intermodulation.py) is the method
 2. Each device's second-order current, c2 times the products of U(f1) and U(f2), is equal on both sides, so it drives the common-mode half circuit at f2 - f1 and at 2 f1 (2 f2 for the upper product). That circuit holds the chokes, the coupling caps and the source's common mode, the gate feeds, and the bias amplifier's correction through the sense resistors.
 3. The third-order current at 2 f1 - f2 is each device's own c3 term on the first-order voltages plus its c2 term on a first-order voltage times a second-order one. It is opposite on the two sides, so it drives the differential half circuit, whose output gives the IM3 line.
 
-IIP3 is `sqrt(|H1| / |H3|)` of the source's EMF per tone, where H1 is the output per unit EMF and H3 the IM3 line per unit EMF cubed, taken in dBm available from the 50 ohm source less the 0.5 dB pad, so that it is referred to the pins as the twotone bench's is. The worse of the lower and upper product is taken. Where the fits of degree 5 and 7 give IIP3 more than 1 dB apart, the lower is reported and `iip3_bound` is 1. The capacitances' nonlinearity is left out. tests/test_model_volterra.py holds the arithmetic to closed forms: a cubic conductance behind an RC, a square-law pair whose currents meet in a common-mode impedance, and the same pair with a resistive tail against a direct solution of its equations in time.
+IIP3 is `sqrt(|H1| / |H3|)` of the source's EMF per tone, where H1 is the output per unit EMF and H3 the IM3 line per unit EMF cubed, taken in dBm available from the 50 ohm source less the 0.5 dB pad, so that it is referred to the pins as the twotone bench's is. The worse of the lower and upper product is taken. Where the fits of degree 5 and 7 give IIP3 more than 1 dB apart, the lower is reported and `iip3_bound` is 1. Each fit's first-order coefficients are held to the simulator's own gm, gds and gmb of the device (row `model_tables`), so that a table read with a wrong sign or scale fails there; the planted fault tests/faults/model_table_sign.patch is such a slip. The capacitances' nonlinearity is left out. tests/test_model_volterra.py holds the arithmetic to closed forms: a cubic conductance behind an RC, a square-law pair whose currents meet in a common-mode impedance, and the same pair with a resistive tail against a direct solution of its equations in time.
 
 The memoryless model (model/distortion.py) composes the blocks' dc transfers. Each pin moves by v and the other by -v, as the balun holds the pins' common mode. At each v the current drawn from x is the one at which the cascode's source voltage and the pair's less the bleeder's current agree, and a branch that no positive current satisfies has cut off and sits at its zero-current output. The source's EMF follows from v and the differential current through 50 ohm per side. Its IIP3 comes from the first- and third-order coefficients of an odd polynomial fitted to the composed transfer within 20 mV of offset, and is printed as the memoryless limit. The input 1 dB compression point is taken from the fundamental of the composed transfer itself, so the cut-off of a load branch shows in it.
 
@@ -218,6 +218,7 @@ The model bench prints the figures below, and writes model_nf.dat (model and tra
 | iip3_bound | 1 where the fits of degree 5 and 7 disagree by more than 1 dB and iip3_dbm is the lower | |
 | iip3_fit_spread_db | difference between those two fits | |
 | iip3_0g9_dbm, iip3_2g7_dbm | IIP3 with memory at 0.9 and 2.7 GHz | iip3_0g9, iip3_2g7, at least -12 dBm |
+| table_first_order_error | largest relative difference between the fitted tables' first-order coefficients and the devices' own gm, gds and gmb | model_tables, at most 0.001 |
 | iip3_memoryless_dbm, iip3_memoryless_spread_db | IIP3 of the composed dc transfers, the lower of the odd fits of degree 7 and 9, and their spread | |
 | p1db_dbm | input 1 dB compression point | |
 | nf_error_db | largest \|NF(model) - NF(transistors)\| from 0.7 to 2.7 GHz | nf_model, at most 0.5 dB |
