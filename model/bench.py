@@ -65,8 +65,8 @@ def main():
     )
 
     memoryless, memoryless_spread = distortion.iip3_dbm(emf, output, offset)
-    with_memory, table_error, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
-                                                 simulate.ROOT / "circuits" / "lna.spice")
+    with_memory, table_error = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
+                                                       simulate.ROOT / "circuits" / "lna.spice")
     iip3 = {centre: intermodulation.judged(by_degree) for centre, by_degree in with_memory}
     np.savetxt(
         directory / "model_iip3.dat",

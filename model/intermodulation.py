@@ -26,6 +26,11 @@ FIT_AGREEMENT_DB = 1.0
 SMALL_SIGNAL = ["gm", "gds", "gmb"]
 
 
+def small_signal_names(model):
+    """The table deck's vectors of one finger's gm, gds and gmb."""
+    return [f"@n.xtable.n{model}[{parameter}]" for parameter in SMALL_SIGNAL]
+
+
 @dataclass(frozen=True)
 class Device:
     """One side's nonlinear device: its nets in the core, p side first, and
@@ -202,8 +207,7 @@ def write_table_deck(directory, name, size, point):
         "set wr_singlescale",
         "set wr_vecnames",
         "op",
-        "wrdata table_{0}_op.dat {1}".format(
-            name, " ".join(f"@n.xtable.n{model}[{parameter}]" for parameter in SMALL_SIGNAL)),
+        f"wrdata table_{name}_op.dat {' '.join(small_signal_names(model))}",
     ]
     sweep = (f"dc vtable_g {gate - TABLE_SPAN:.9f} {gate + TABLE_SPAN + TABLE_STEP / 2:.9f} {TABLE_STEP} "
              f"vtable_d {drain - TABLE_SPAN:.9f} {drain + TABLE_SPAN + TABLE_STEP / 2:.9f} {TABLE_STEP}")
@@ -241,7 +245,7 @@ def read_table_currents(directory, name, point, steps, bulks, fingers):
 def read_small_signal(directory, name, model, fingers):
     """The whole device's gm, gds and gmb at its operating point, as the
     simulator gives them for one finger."""
-    names = [f"@n.xtable.n{model}[{parameter}]" for parameter in SMALL_SIGNAL]
+    names = small_signal_names(model)
     values = read_point(Path(directory) / f"table_{name}_op.dat", names)
     return {parameter: fingers * float(values[column]) for parameter, column in zip(SMALL_SIGNAL, names)}
 
@@ -289,9 +293,8 @@ def device_voltages(columns, index):
 
 
 def analyse(directory, cells, top):
-    """IIP3 at each centre for each fit degree, the largest first-order error
-    of the fits against the devices' own small-signal figures, and the
-    devices' operating points."""
+    """IIP3 at each centre for each fit degree, and the largest first-order
+    error of the fits against the devices' own small-signal figures."""
     directory = Path(directory)
     sizes = write_core(directory, cells, top)
     write_network_deck(directory)
@@ -348,7 +351,7 @@ def analyse(directory, cells, top):
                 sides.append((volterra.iip3_dbm(fundamental[target], im3, SOURCE_RESISTANCE, PAD_LOSS_DB), parts))
             by_degree[degree] = min(sides, key=lambda side: side[0])
         results.append((centre, by_degree))
-    return results, table_error, points
+    return results, table_error
 
 
 def judged(by_degree):

@@ -36,8 +36,8 @@ def main():
     simulate.run_written(directory, "twotone", TWO_TONE_MINUTES)
     transistors, _ = post_twotone(directory)
 
-    results, _, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
-                                            simulate.ROOT / "circuits" / "lna.spice")
+    results, _ = intermodulation.analyse(directory, corner["SIGNOFF_NETLIST"],
+                                         simulate.ROOT / "circuits" / "lna.spice")
     model, bound, _ = intermodulation.judged(dict(results)[BAND_CENTER])
 
     figures = {
